@@ -18,11 +18,17 @@ vprobe out g dc 0 ac 0
 iprobe 0 g dc 0 ac 0
 
 * cell selected, pull-downs open
-xclamp vdd 0 g x d bl rf s sel_cell sel_cell_b sel_ref sel_ref_b
-+ gate_low gate_low_b bl_low bl_low_b x_low x_low_b daesense_clamp
+xclamp 0 g d bl rf s sel_cell sel_ref gate_low bl_low x_low daesense_clamp
 xreference rf 0 daesense_reference
 rcell bl 0 {rcell}
 cbl bl 0 0.5p
+
+* wire load estimates between the blocks, as in the core
+cw_s s 0 20f
+cw_g g 0 10f
+cw_d d 0 20f
+cw_rf rf 0 30f
+cw_bl bl 0 20f
 
 * range mirror in range A, output steered to the dump
 xmirror vdd 0 d int dump ib_mirror rb rb_b po_int po_int_b po_nin po_nin_b
@@ -34,15 +40,10 @@ vdump dump 0 0.4
 * control levels through driver-like source impedance
 vhigh high 0 {vdd}
 rsel_cell high sel_cell 1k
-rsel_cell_b sel_cell_b 0 1k
 rsel_ref sel_ref 0 1k
-rsel_ref_b high sel_ref_b 1k
 rgate_low gate_low 0 1k
-rgate_low_b high gate_low_b 1k
 rbl_low bl_low 0 1k
-rbl_low_b high bl_low_b 1k
 rx_low x_low 0 1k
-rx_low_b high x_low_b 1k
 rrb rb 0 1k
 rrb_b high rb_b 1k
 rpo_int po_int 0 1k

@@ -1,7 +1,6 @@
 * daesense_clamp: clamp device, force and sense switches, pull-downs
 
-.subckt daesense_clamp vdd vss g x d bl rf s sel_cell sel_cell_b sel_ref sel_ref_b
-+ gate_low gate_low_b bl_low bl_low_b x_low x_low_b
+.subckt daesense_clamp vss g d bl rf s sel_cell sel_ref gate_low bl_low x_low
 
 * clamp, W/L = 1/2: gate 0.39 V at 2.5 nA (ff, 70 C) stays above the amplifier floor,
 * 0.87 V at 2.5 uA (ss, 0 C) stays well below its ceiling
@@ -21,10 +20,5 @@ XGATE_LOW g gate_low vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=
 XBL_LOW bl bl_low vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XX_LOW x x_low vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wiring estimates until drawn
-cw_x x vss 15f
-cw_s s vss 20f
-cw_bl bl vss 20f
-cw_rf rf vss 30f
 
 .ends daesense_clamp

@@ -42,6 +42,4 @@ XPPDB ib pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 
 XNPD1 o1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPPD2 o2 pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate: VT runs from the bias block
-cw_inn inn vss 20f
 .ends daesense_comparator

@@ -178,8 +178,4 @@ XPRINT nout rev_int_b int vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 XNRDUMP nout rev_int_b dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPRDUMP nout rev_int dump vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimates: d and PO across the 26-unit PMOS array, ng across the 11-unit NMOS array
-cw_d d vss 40f
-cw_po po vss 20f
-cw_ng ng vss 30f
 .ends daesense_mirror

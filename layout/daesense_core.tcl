@@ -1,0 +1,73 @@
+# daesense drawn core: ota, clamp, mirror, integrator and comparator as five leaf cells
+# Run from the project root by make layout; writes build/layout only.
+
+# Coordinates here are in um. Magic's internal grid on sky130A is 5 nm; box values reads
+# internal units but takes lambda (10 nm) unless a value ends in i.
+proc nm {um} {
+    return [expr {round($um * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [nm $x1]i [nm $y1]i [nm $x2]i [nm $y2]i
+    paint $layer
+}
+
+# A generated device is symmetric about its own origin, so it is placed by its centre.
+proc device {name generator cx cy args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    set bbox [box values]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    move to [expr {[nm $cx] - $width / 2}]i [expr {[nm $cy] - $height / 2}]i
+    select clear
+}
+
+# Via stack between two metals, centred on a point, one cut size per layer pair
+proc vias {from to cx cy {size 0.5}} {
+    set order {locali metal1 metal2 metal3 metal4 metal5}
+    set contact {viali m2contact m3contact via3 via4}
+    set half [expr {$size / 2.0}]
+    for {set level [lsearch $order $from]} {$level < [lsearch $order $to]} {incr level} {
+        rect [lindex $contact $level] [expr {$cx - $half}] [expr {$cy - $half}] \
+            [expr {$cx + $half}] [expr {$cy + $half}]
+    }
+}
+
+# Port label on a metal, at a point over its terminal. The label needs a shape of the top
+# cell under it, so a small patch is painted there.
+proc pin {name layer x y index} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box values [nm $x]i [nm $y]i [nm $x]i [nm $y]i
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $index
+}
+
+proc begin_cell {name} {
+    load $name -silent
+    select top cell
+    erase
+    box values 0 0 0 0
+}
+
+# Blocks and output folder can be narrowed while drawing one block:
+# DAESENSE_BLOCKS="mirror" DAESENSE_LAYOUT=build/draw_mirror magic ... layout/daesense_core.tcl
+set blocks {ota clamp mirror integrator comparator}
+if {[info exists env(DAESENSE_BLOCKS)]} {
+    set blocks $env(DAESENSE_BLOCKS)
+}
+set output build/layout
+if {[info exists env(DAESENSE_LAYOUT)]} {
+    set output $env(DAESENSE_LAYOUT)
+}
+
+set here [file dirname [file normalize [info script]]]
+foreach block $blocks {
+    source [file join $here daesense_$block.tcl]
+}
+
+file mkdir $output
+cd $output
+writeall force
+quit -noprompt
