@@ -7,7 +7,7 @@ TEMP ?=
 
 OSDI := build/models/memristor.osdi
 
-.PHONY: all build models sim mismatch test layout pex sweep signoff clean
+.PHONY: all build models sim mismatch crossings test layout layout-png pex sweep signoff clean
 
 all: build
 
@@ -27,6 +27,9 @@ sim: build
 mismatch: build
 	@$(PYTHON) -m daesense.cli mismatch --range "$(RANGE)"
 
+crossings: build
+	$(PYTHON) scripts/crossings.py
+
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-test
@@ -37,7 +40,25 @@ signoff: build
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-layout pex sweep:
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set" >&2; exit 1; }
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/daesense_core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@for block in ota clamp mirror integrator comparator; do \
+	  test -f build/layout/daesense_$$block.gds || { cat build/layout.log; echo "make layout: no daesense_$$block" >&2; exit 1; }; \
+	done
+	@echo "make layout: build/layout holds the five core blocks"
+
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py
+
+pex: build layout
+	@$(PYTHON) -m daesense.cli pex
+
+sweep:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

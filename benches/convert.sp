@@ -1,12 +1,17 @@
 convert: one whole conversion from power-down
-.param vdd=1.8 range_b=0 rcell=47k
+.param vdd=1.8 range_b=0 rcell=47k supply_ramp=0 pd_pulse=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/frontend.sp
 
-* power-down until 5 us, reset until 10.6 us, START over the rising edge at 21 us
-vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+* Power-down until 5 us, reset until 10.6 us, START over the rising edge at 21 us. A pd_pulse
+* (in us) adds 2 us of power-down there with RST_N high, and a second START 6 clocks later.
+.param pulse_at={pd_pulse > 0 ? pd_pulse * 1e-6 : 2e-3}
+.param restart_at={pd_pulse > 0 ? (floor(pd_pulse) + 6) * 1e-6 : 2.1e-3}
+vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 {pulse_at} 0 {pulse_at + 10n} {vdd}
++ {pulse_at + 2u} {vdd} {pulse_at + 2.01u} 0)
 vrst rst_src 0 pwl(0 0 10.6u 0 10.61u {vdd})
-vstart start_src 0 pwl(0 0 20.6u 0 20.61u {vdd} 21.6u {vdd} 21.61u 0)
+vstart start_src 0 pwl(0 0 20.6u 0 20.61u {vdd} 21.6u {vdd} 21.61u 0
++ {restart_at - 0.4u} 0 {restart_at - 0.39u} {vdd} {restart_at + 0.6u} {vdd} {restart_at + 0.61u} 0)
 vrange range_src 0 {range_b * vdd}
 
 * a copy of the reference resistor held at the read bias gives the ideal code
@@ -19,12 +24,12 @@ robserve done_norm done_slow 1meg
 cobserve done_slow 0 1p
 
 .save v(bl) i(vdd) v(xdut.int) v(xdut.cmp) v(xdut.po_int) v(xdut.rev_int) i(vrf_copy)
-.save v(done_slow) v(done) v(over) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.save v(start) v(done_slow) v(done) v(over) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
 set num_threads=1
 stop when v(done_slow) gt 0.8
-tran 20n 525u 0 100n
+tran 20n 1000u 0 100n
 write convert.raw
 .endc
 .end

@@ -56,7 +56,7 @@ def signoff_command(arguments):
             ohms = parse_resistance(arguments.r)
         except UnitError as problem:
             raise UsageError(f"R={arguments.r!r}: {problem}") from None
-        command = ["signoff", "sim", CONFIG, "convert", "--corner", check_corner(arguments.corner),
+        command = ["signoff", "sim", CONFIG, "convert", "--out", "build/sim", "--corner", check_corner(arguments.corner),
                    "--at", f"range_b={range_b}", "--at", f"rcell={spice_resistance(ohms)}"]
         if arguments.temp:
             command += ["--at", f"temp={check_temperature(arguments.temp)}"]
@@ -64,6 +64,91 @@ def signoff_command(arguments):
     range_b = check_range(arguments.range)
     return ["signoff", "sim", CONFIG, "gain_ratio", "--corner", "tt", "--at", f"range_b={range_b}",
             "--samples", str(arguments.samples)]
+
+
+# Figures of one conversion as make sim prints them: label, figure, format
+SIM_FIGURES = [
+    ("code", "code", "{:.0f}"),
+    ("ideal code", "ideal", "{:.2f}"),
+    ("error beyond 1 LSB", "error_pct", "{:.2f} % of reading"),
+    ("peak cell voltage", "peak_cell_v", "{:.1f} mV", 1e3),
+    ("mean supply current", "supply_ua", "{:.2f} uA"),
+    ("conversion time", "conversion_us", "{:.0f} us"),
+    ("OVER", "over", "{:.0f}"),
+    ("ERR", "err", "{:.0f}"),
+]
+
+
+def bench_figures(output, bench, values):
+    """Figures of the bench line whose parameters are exactly the ones asked for.
+
+    signoff sim also runs the bench at the values of other rows of the same bench, and prints
+    a verdict for every row; make sim shows neither.
+    """
+    wanted = sorted(values)
+    for line in output.splitlines():
+        match = re.match(rf"^{bench} (\S+)((?: \w+=\S+)*): (.*)$", line)
+        if not match:
+            continue
+        given = sorted(re.sub(r"\.0$", "", word) for word in match.group(2).split())
+        if given != wanted:
+            continue
+        return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", match.group(3))}
+    raise UsageError(f"{bench} printed no figures for {' '.join(wanted)}")
+
+
+def drawn_blocks():
+    """Blocks that signoff/daesense.toml simulates from their extracted layouts."""
+    with open(ROOT / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    default = config.get("library", {}).get("layout", "")
+    drawn = []
+    for cell in config.get("library", {}).get("cells", []):
+        layout = next((entry.get("layout", default) for entry in config.get("cell", []) if entry["name"] == cell),
+                      default)
+        if layout:
+            drawn.append(cell)
+    return drawn
+
+
+def describe(figures, drawn):
+    lines = []
+    for label, name, form, *scale in SIM_FIGURES:
+        if name not in figures:
+            raise UsageError(f"convert printed no {name}")
+        lines.append(f"{label:<22}{form.format(figures[name] * (scale[0] if scale else 1))}")
+    blocks = ", ".join(cell.removeprefix("daesense_") for cell in drawn)
+    lines.append(f"{'netlist':<22}" + (f"extracted {blocks}, the rest schematic" if drawn else "schematic"))
+    return lines
+
+
+# make pex: the main benches at typical, on the netlist that sign-off simulates
+PEX_RUNS = [
+    ("convert", ["--at", "range_b=0", "--at", "rcell=20k,63k,200k"]),
+    ("convert", ["--at", "range_b=1", "--at", "rcell=200k,630k,2meg"]),
+    ("clamp_loop", ["--at", "rcell=20k,2meg"]),
+]
+
+
+def pex():
+    drawn = drawn_blocks()
+    if not drawn:
+        print("error: signoff/daesense.toml gives no block a layout", file=sys.stderr)
+        return 1
+    print(f"netlist: extracted {', '.join(cell.removeprefix('daesense_') for cell in drawn)}, the rest schematic")
+    status = 0
+    for index, (bench, values) in enumerate(PEX_RUNS):
+        command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "3",
+                   "--out", f"build/pex/{index}"] + values
+        print(" ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        lines = [line for line in result.stdout.splitlines() if re.match(rf"^{bench} tt\b", line)]
+        if result.returncode != 0 or not lines:
+            sys.stdout.write(result.stdout + result.stderr)
+            print(f"error: {bench} printed no figures", file=sys.stderr)
+            status = 1
+        print("\n".join(lines), flush=True)
+    return status
 
 
 def main(argv=None):
@@ -77,30 +162,43 @@ def main(argv=None):
     mismatch = commands.add_parser("mismatch", help="gain_ratio over fixed mismatch seeds")
     mismatch.add_argument("--range", required=True)
     mismatch.add_argument("--samples", type=int, default=30)
+    commands.add_parser("pex", help="the main benches at typical on the extracted blocks")
     arguments = parser.parse_args(argv)
     try:
-        command = signoff_command(arguments)
+        command = None if arguments.command == "pex" else signoff_command(arguments)
     except UsageError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2
     if shutil.which("signoff") is None:
         print("error: the signoff command is not on PATH; the project needs it", file=sys.stderr)
         return 2
+    if command is None:
+        return pex()
     print(" ".join(command), flush=True)
     output = []
     with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True) as process:
         for line in process.stdout:
-            sys.stdout.write(line)
-            sys.stdout.flush()
             output.append(line)
+            if arguments.command == "mismatch":
+                sys.stdout.write(line)
+                sys.stdout.flush()
+    text = "".join(output)
 
-    # signoff sim also judges the bench's rows at the values given here, which are not the rows'
-    # own, so the run counts as done when the bench printed its figures.
-    bench = command[3]
-    if not re.search(rf"^{bench} \S+.*: \w+=", "".join(output), re.MULTILINE):
-        print(f"error: {bench} printed no figures", file=sys.stderr)
+    if arguments.command == "mismatch":
+        if not re.search(r"^gain_ratio \S+.*: \w+=", text, re.MULTILINE):
+            print("error: gain_ratio printed no figures", file=sys.stderr)
+            return 1
+        return 0
+
+    values = [word for word, previous in zip(command, [""] + command) if previous == "--at"]
+    try:
+        lines = describe(bench_figures(text, "convert", values), drawn_blocks())
+    except UsageError as problem:
+        sys.stdout.write(text)
+        print(f"error: {problem}", file=sys.stderr)
         return 1
+    print("\n".join(lines))
     return 0
 
 

@@ -15,7 +15,7 @@ from .model import READ_VOLTAGE, ideal_code
 from .spice import SimulationError, read_raw
 from .units import UnitError, parse_resistance
 
-START_EDGE = 21e-6
+CLOCK_PERIOD = 1e-6
 
 # back_to_back: both reads are sampled after their DONE, the reference copy between them
 FIRST_SAMPLE = 515e-6
@@ -77,6 +77,26 @@ def _reference_ohms(time, reference, window):
     return READ_VOLTAGE / current
 
 
+def _rising(time, signal, threshold):
+    above = signal > threshold
+    return time[np.flatnonzero(above[1:] & ~above[:-1]) + 1]
+
+
+def _conversion_span(time, start, done, vdd):
+    """Clock edge that took the last START, and the rise of DONE after it.
+
+    The bench's clock rises on whole microseconds, and START is raised before such an edge.
+    """
+    starts = _rising(time, start, vdd / 2)
+    if starts.size == 0:
+        raise MeasurementError("START never rose")
+    finished = _rising(time, done, vdd / 2)
+    finished = finished[finished > starts[-1]]
+    if finished.size == 0:
+        raise MeasurementError("DONE never rose after the last START")
+    return np.ceil(starts[-1] / CLOCK_PERIOD - 1e-3) * CLOCK_PERIOD, finished[0]
+
+
 def measure_conversion(vectors, rcell, range_b, vdd):
     time = _time(vectors)
     bitline = _vector(vectors, "v(bl)")
@@ -85,12 +105,8 @@ def measure_conversion(vectors, rcell, range_b, vdd):
     reference = _vector(vectors, "i(vrf_copy)")
     done = _vector(vectors, "v(done)")
 
-    # end of conversion
-    after_start = time > START_EDGE
-    rising = np.flatnonzero(after_start[1:] & (done[1:] > vdd / 2) & (done[:-1] <= vdd / 2))
-    if rising.size == 0:
-        raise MeasurementError("DONE never rose after START")
-    done_time = time[rising[0] + 1]
+    # conversion span
+    start_time, done_time = _conversion_span(time, _vector(vectors, "v(start)"), done, vdd)
     sample = min(np.searchsorted(time, done_time + 0.5e-6), time.size - 1)
 
     code = _code_at(vectors, sample, vdd)
@@ -115,10 +131,10 @@ def measure_conversion(vectors, rcell, range_b, vdd):
         if end - begin > 2e-6 and fall < 0:
             raise MeasurementError(f"de-integration polarity swapped: INT rose {-fall * 1e3:.1f} mV")
 
-    window = (time >= START_EDGE) & (time <= done_time)
+    window = (time >= start_time) & (time <= done_time)
     peak = float(np.max(np.abs(bitline[window])))
     peak_run = float(np.max(np.abs(bitline)))
-    span = done_time - START_EDGE
+    span = done_time - start_time
     mean_supply = float(np.trapezoid(supply[window], time[window]) / span)
 
     return {

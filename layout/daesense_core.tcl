@@ -70,4 +70,8 @@ foreach block $blocks {
 file mkdir $output
 cd $output
 writeall force
+foreach block $blocks {
+    load daesense_$block
+    gds write daesense_$block
+}
 quit -noprompt

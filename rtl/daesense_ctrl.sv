@@ -4,10 +4,12 @@
 // The de-integration time is counted in clocks and rounded to the nearest clock with a
 // falling-edge sample. Every switch control leaves from a flip-flop, except rev_int, which
 // is gated by the raw comparator so that PARK and DEINT stop without waiting for a clock.
+// PD and RST_N both reset it at once, and it runs again two clocks after both are released.
 
 module daesense_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       start,
     input  logic       range_b,
     input  logic       cmp,
@@ -54,19 +56,12 @@ module daesense_ctrl (
     localparam logic [8:0] DEINT_GIVE_UP     = 9'd256;
     localparam logic [9:0] LATENCY           = 10'd2;
 
-    // Reset synchroniser
-    logic reset_meta;
+    // Reset release, on the always-on supply
     logic reset_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reset_meta <= 1'b0;
-            reset_n    <= 1'b0;
-        end else begin
-            reset_meta <= 1'b1;
-            reset_n    <= reset_meta;
-        end
-    end
+    daesense_reset_sync release_sync (
+        .clk(clk), .rst_n(rst_n), .pd(pd), .reset_n(reset_n)
+    );
 
     // Comparator samples
     logic cmp_meta;
@@ -224,7 +219,8 @@ module daesense_ctrl (
         endcase
     end
 
-    // Switch controls for the coming clock
+    // Switch controls for the coming clock. gate_low is asserted for the first clock of every
+    // rise of sel_cell, whatever the phase before it, so the cell is always met from below.
     logic first_clock;
     logic sel_cell_next;
     logic sel_ref_next;
@@ -276,7 +272,7 @@ module daesense_ctrl (
             race     <= race_next;
             sel_cell <= sel_cell_next;
             sel_ref  <= sel_ref_next;
-            gate_low <= (phase_next == SETTLE_CELL) && first_clock;
+            gate_low <= sel_cell_next && !sel_cell;
             po_int   <= po_int_next;
             po_dump  <= po_dump_next;
             po_nin_n <= po_int_next || po_dump_next;

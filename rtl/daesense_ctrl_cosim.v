@@ -18,9 +18,8 @@ module daesense_ctrl_cosim (
     wire       rev_int, rev_hold, pre, rb, done, over, err;
     wire [7:0] code;
 
-    // The controller rail is off in power-down, so it is held in reset there
     daesense_ctrl core (
-        .clk(clk), .rst_n(rst_n && !pd), .start(start), .range_b(range_b), .cmp(cmp),
+        .clk(clk), .rst_n(rst_n), .pd(pd), .start(start), .range_b(range_b), .cmp(cmp),
         .sel_cell(sel_cell), .sel_ref(sel_ref), .gate_low(gate_low),
         .po_int(po_int), .po_nin(po_nin), .po_dump(po_dump),
         .rev_int(rev_int), .rev_hold(rev_hold), .pre(pre), .rb(rb),

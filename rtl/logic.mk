@@ -2,7 +2,7 @@
 
 LOGIC_BUILD  := build/logic
 LOGIC_COSIM  := $(LOGIC_BUILD)/daesense_ctrl_cosim.so
-LOGIC_SOURCE := rtl/daesense_ctrl_cosim.v rtl/daesense_ctrl.sv
+LOGIC_SOURCE := rtl/daesense_ctrl_cosim.v rtl/daesense_ctrl.sv rtl/daesense_reset_sync.sv
 
 .PHONY: logic-cosim logic-bench logic-reset logic-cosim-run logic-test
 

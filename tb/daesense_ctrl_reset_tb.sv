@@ -5,13 +5,15 @@
 module daesense_ctrl_reset_tb;
 
     localparam realtime PERIOD = 1000ns;
-    localparam integer  UNITS  = 4;
+    localparam integer  UNITS  = 5;
 
     logic clk = 1'b0;
     always #(PERIOD / 2) clk = ~clk;
 
-    // One controller for each level of the other inputs (0, 1, x) and one for a mid-conversion reset
+    // One controller for each level of the other inputs (0, 1, x), one for a mid-conversion
+    // reset and one held by PD alone
     logic              rst_n   [0:UNITS-1];
+    logic              pd      [0:UNITS-1];
     logic              start   [0:UNITS-1];
     logic              range_b [0:UNITS-1];
     logic              cmp     [0:UNITS-1];
@@ -25,7 +27,7 @@ module daesense_ctrl_reset_tb;
             logic [7:0] code;
 
             daesense_ctrl dut (
-                .clk(clk), .rst_n(rst_n[unit]), .start(start[unit]),
+                .clk(clk), .rst_n(rst_n[unit]), .pd(pd[unit]), .start(start[unit]),
                 .range_b(range_b[unit]), .cmp(cmp[unit]),
                 .sel_cell(sel_cell), .sel_ref(sel_ref), .gate_low(gate_low),
                 .po_int(po_int), .po_nin(po_nin), .po_dump(po_dump),
@@ -65,8 +67,13 @@ module daesense_ctrl_reset_tb;
         integer clocks;
 
         // Reset from time zero, other inputs at 0, 1 and x
-        for (which = 0; which < UNITS; which = which + 1)
+        for (which = 0; which < UNITS; which = which + 1) begin
             rst_n[which] = 1'b0;
+            pd[which]    = 1'b0;
+        end
+        rst_n[4] = 1'b1;
+        pd[4]    = 1'b1;
+        start[4] = 1'b0;  range_b[4] = 1'b0;  cmp[4] = 1'b1;
         start[0] = 1'b0;  range_b[0] = 1'b0;  cmp[0] = 1'b0;
         start[1] = 1'b1;  range_b[1] = 1'b1;  cmp[1] = 1'b1;
         start[2] = 1'bx;  range_b[2] = 1'bx;  cmp[2] = 1'bx;
@@ -78,8 +85,10 @@ module daesense_ctrl_reset_tb;
 
         // Release between clock edges, then count at and after the synchronous release
         #(PERIOD * 0.3);
-        for (which = 0; which < UNITS; which = which + 1)
+        for (which = 0; which < UNITS; which = which + 1) begin
             rst_n[which] = 1'b1;
+            pd[which]    = 1'b0;
+        end
         @(posedge clk);
         #1;
         count_all("one clock after release");

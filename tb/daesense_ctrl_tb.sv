@@ -18,6 +18,7 @@ module daesense_ctrl_tb;
 
     logic       clk     = 1'b0;
     logic       rst_n   = 1'b0;
+    logic       pd      = 1'b0;
     logic       start   = 1'b0;
     logic       range_b = 1'b0;
     logic       cmp;
@@ -27,7 +28,7 @@ module daesense_ctrl_tb;
     logic       done, over, err;
 
     daesense_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .range_b(range_b), .cmp(cmp),
+        .clk(clk), .rst_n(rst_n), .pd(pd), .start(start), .range_b(range_b), .cmp(cmp),
         .sel_cell(sel_cell), .sel_ref(sel_ref), .gate_low(gate_low),
         .po_int(po_int), .po_nin(po_nin), .po_dump(po_dump),
         .rev_int(rev_int), .rev_hold(rev_hold), .pre(pre), .rb(rb),
@@ -78,8 +79,21 @@ module daesense_ctrl_tb;
     integer     run_clocks  = 0;
     bit         reset_since = 1'b1;
 
-    always @(negedge rst_n)
+    always @(negedge rst_n or posedge pd)
         reset_since = 1'b1;
+
+    // The cell is met from below: sel_cell never rises without gate_low in the same clock.
+    // Under reset the rail's flip-flops are held clear, so random contents there are not checked.
+    logic sel_cell_before = 1'b0;
+
+    always @(negedge clk) begin
+        if (dut.reset_n === 1'b1 && sel_cell === 1'b1 && sel_cell_before !== 1'b1) begin
+            checks = checks + 1;
+            if (gate_low !== 1'b1)
+                miss("sel_cell rose without gate_low");
+        end
+        sel_cell_before = sel_cell;
+    end
 
     task automatic check_transition(input logic [2:0] from, input integer clocks, input logic [2:0] to);
         bit legal;
@@ -293,6 +307,69 @@ module daesense_ctrl_tb;
             miss($sformatf("%s: code %0d", label, code));
     endtask
 
+    // Power-down in the middle of a phase with RST_N high, then a fresh conversion
+    task automatic power_down_during(input logic [2:0] phase, input integer clocks_in);
+        integer waited;
+        frontend.rcell = 47.0e3;
+        launch(1'b0, 1'b0);
+        waited = 0;
+        while (dut.phase !== phase && waited < 700) begin
+            @(posedge clk);
+            waited = waited + 1;
+        end
+        repeat (clocks_in) @(posedge clk);
+        #(PERIOD * 0.3);
+        pd = 1'b1;
+        #1;
+        check_idle({"power-down in ", phase_name(phase)});
+        #(PERIOD * 2);
+        @(negedge clk);
+        pd = 1'b0;
+        @(posedge clk);
+        #1;
+        expect_bit(dut.reset_n, 1'b0, "reset one edge after power-down");
+        repeat (3) @(posedge clk);
+        #1;
+        check_idle({"release after power-down in ", phase_name(phase)});
+        convert(47.0e3, 1'b0, {"after power-down in ", phase_name(phase)});
+    endtask
+
+    // The switched rail comes up with random contents while the release flip-flops, on the
+    // always-on supply, still hold the reset
+    task automatic random_rail_at_release();
+        pd = 1'b1;
+        #(PERIOD * 2);
+        @(negedge clk);
+        pd = 1'b0;
+        repeat ($unsigned($random(seed)) % 8)
+            dut.phase = dut.phase.next();
+        dut.count    = $random(seed);
+        dut.race     = $random(seed);
+        dut.sel_cell = $random(seed);
+        dut.sel_ref  = $random(seed);
+        dut.gate_low = $random(seed);
+        dut.po_int   = $random(seed);
+        dut.po_dump  = $random(seed);
+        dut.po_nin_n = $random(seed);
+        dut.rev_hold = $random(seed);
+        dut.pre      = $random(seed);
+        dut.rb       = $random(seed);
+        dut.code     = $random(seed);
+        dut.done     = $random(seed);
+        dut.over     = $random(seed);
+        dut.err      = $random(seed);
+        dut.cmp_meta = $random(seed);
+        dut.cmp_sync = $random(seed);
+        @(posedge clk);
+        #1;
+        check_idle("first edge after a random rail");
+        repeat (4) @(posedge clk);
+        #1;
+        check_idle("release after a random rail");
+        expect_bit(dut.phase === IDLE, 1'b1, "phase after a random rail");
+        convert(63.0e3, 1'b0, "after a random rail");
+    endtask
+
     // Fixed points of each range, with both ends and the over-range edge
     real fixed_a [0:11] = '{15.0e3, 15.07e3, 15.1e3, 20.0e3, 47.0e3, 63.0e3, 100.0e3,
                             200.0e3, 1.0e6, 5.0e6, 10.0e6, 30.0e6};
@@ -405,6 +482,13 @@ module daesense_ctrl_tb;
         reset_during(SETTLE_REF, 8);
         reset_during(DEINT, 20);
         reset_during(DONE, 2);
+
+        // Power-down with RST_N high, and a random rail at its release
+        power_down_during(INTEGRATE, 24);
+        power_down_during(DEINT, 5);
+        power_down_during(PARK, 2);
+        for (index = 0; index < 8; index = index + 1)
+            random_rail_at_release();
 
         // Every phase must have been visited
         for (visit = 1; visit < 8; visit = visit + 1) begin

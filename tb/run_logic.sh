@@ -14,7 +14,7 @@ mkdir -p "$work"
 cd "$root"
 
 # shellcheck disable=SC2086
-iverilog -g2012 -Wall -Wno-timescale -o "$work/$top.vvp" rtl/daesense_ctrl.sv $sources || exit 1
+iverilog -g2012 -Wall -Wno-timescale -o "$work/$top.vvp" rtl/daesense_reset_sync.sv rtl/daesense_ctrl.sv $sources || exit 1
 
 vvp -n "$work/$top.vvp" > "$work/$top.log" 2>&1
 status=$?

@@ -4,7 +4,7 @@ import numpy as np
 
 VDD = 1.8
 NAMES = ["time", "v(bl)", "i(vdd)", "v(xdut.int)", "v(xdut.cmp)", "v(xdut.po_int)", "v(xdut.rev_int)",
-         "i(vrf_copy)", "v(done)", "v(over)", "v(err)"] + [f"v(code{bit})" for bit in range(8)]
+         "i(vrf_copy)", "v(start)", "v(done)", "v(over)", "v(err)"] + [f"v(code{bit})" for bit in range(8)]
 
 
 def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06):
@@ -22,6 +22,7 @@ def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06):
     level = 0.45 + polarity * slope * np.clip(time - 200e-6, 0, 64e-6)
     level -= 2.6e-3 * np.clip(time - 280e-6, 0, code * 1e-6) / 1e-6
     vectors["v(xdut.int)"] = level
+    vectors["v(start)"] = np.where((time > 20.6e-6) & (time < 21.6e-6), VDD, 0.0)
     vectors["v(xdut.po_int)"] = np.where(integrate, VDD, 0.0)
     vectors["v(xdut.rev_int)"] = np.where(deintegrate, VDD, 0.0)
     done = time >= 290e-6 + code * 1e-6

@@ -47,3 +47,45 @@ def test_bad_values_refused(words, message):
 def test_main_reports_usage_error(capsys):
     assert cli.main(["sim", "--range", "C", "--r", "47k"]) == 2
     assert "RANGE=A" in capsys.readouterr().err
+
+
+SIGNOFF_OUTPUT = """\
+convert tt range_b=1.0 rcell=20k temp=70 vdd=1.62: code=255, ideal=1917.3, error_pct=-86.7, peak_cell_v=0.05, peak_cell_run_v=0.05, supply_ua=3.1, over=1, err=0, rref_kohm=59.9, conversion_us=455.01
+convert tt range_b=1.0 rcell=1.2meg: code=32, ideal=31.998, error_pct=-3.12, peak_cell_v=0.0561, peak_cell_run_v=0.0561, supply_ua=2.9, over=0, err=0, rref_kohm=59.991, conversion_us=245.01
+row code_error_b, met on the schematic: -3.12 % of reading beyond 1 LSB (at most 3) at tt range_b=1.0 rcell=1.2meg
+row peak_cell_a, met on the schematic: 0.0561 V (at most 0.12) at tt range_b=1.0 rcell=1.2meg
+Not a sign-off. Schematic of daesense_reference; runs in build/sim/spec
+"""
+
+
+def test_sim_prints_its_own_figures_and_no_verdict():
+    figures = cli.bench_figures(SIGNOFF_OUTPUT, "convert", ["range_b=1", "rcell=1.2meg"])
+    assert figures["code"] == 32 and figures["conversion_us"] == 245.01
+    lines = cli.describe(figures, ["daesense_ota", "daesense_mirror"])
+    text = "\n".join(lines)
+    assert "code                  32" in text
+    assert "31.998" not in text and "32.00" in text
+    assert "-3.12 % of reading" in text
+    assert "56.1 mV" in text and "2.90 uA" in text and "245 us" in text
+    assert "OVER                  0" in text and "ERR                   0" in text
+    assert "extracted ota, mirror, the rest schematic" in text
+    assert "row" not in text and "met" not in text
+
+
+def test_sim_line_of_other_values_is_not_taken():
+    figures = cli.bench_figures(SIGNOFF_OUTPUT, "convert", ["range_b=1", "rcell=20k", "temp=70", "vdd=1.62"])
+    assert figures["code"] == 255
+    with pytest.raises(cli.UsageError, match="no figures"):
+        cli.bench_figures(SIGNOFF_OUTPUT, "convert", ["range_b=0", "rcell=47k"])
+
+
+def test_sim_missing_figure_fails():
+    figures = cli.bench_figures(SIGNOFF_OUTPUT, "convert", ["range_b=1", "rcell=1.2meg"])
+    del figures["supply_ua"]
+    with pytest.raises(cli.UsageError, match="supply_ua"):
+        cli.describe(figures, [])
+
+
+def test_schematic_netlist_named():
+    figures = cli.bench_figures(SIGNOFF_OUTPUT, "convert", ["range_b=1", "rcell=1.2meg"])
+    assert cli.describe(figures, [])[-1].endswith("schematic")

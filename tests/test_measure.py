@@ -62,6 +62,28 @@ def test_unfinished_conversion_fails():
         measure_conversion(vectors, 38.4e3, 0, VDD)
 
 
+def test_span_runs_from_the_last_start():
+    # a first START at 21 us whose conversion a power-down cut short, and a second at 101 us
+    vectors = conversion(100)
+    vectors["v(start)"][(vectors["time"] > 100.6e-6) & (vectors["time"] < 101.6e-6)] = VDD
+    result = measure_conversion(vectors, 38.4e3, 0, VDD)
+    assert result["conversion_us"] == pytest.approx(390 - 101, abs=0.2)
+
+
+def test_start_after_the_last_done_fails():
+    vectors = conversion(100)
+    vectors["v(start)"][vectors["time"] > 500e-6] = VDD
+    with pytest.raises(MeasurementError, match="after the last START"):
+        measure_conversion(vectors, 38.4e3, 0, VDD)
+
+
+def test_no_start_fails():
+    vectors = conversion(100)
+    vectors["v(start)"][:] = 0.0
+    with pytest.raises(MeasurementError, match="START never rose"):
+        measure_conversion(vectors, 38.4e3, 0, VDD)
+
+
 def test_mid_rail_bit_fails():
     vectors = conversion(100)
     vectors["v(code3)"][:] = 0.9

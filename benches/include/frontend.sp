@@ -1,5 +1,6 @@
 * whole front end with its system around it: supply, read bias, bias current, clock, cell
-* The deck sets pd_src, rst_src, start_src and range_src, and .params vdd, range_b and rcell.
+* The deck sets pd_src, rst_src, start_src and range_src, and .params vdd, range_b, rcell and
+* supply_ramp (1 ramps both supplies up from 0 V over the first 10 us).
 .include spice/daesense_bias.sp
 .include spice/daesense_ota.sp
 .include spice/daesense_clamp.sp
@@ -13,7 +14,7 @@
 .include spice/daesense.sp
 
 * supply
-vdd vdd_src 0 {vdd}
+vdd vdd_src 0 pwl(0 {vdd * (1 - supply_ramp)} 10u {vdd})
 rvdd vdd_src vdd 1
 
 * read bias, 50 mV behind 10 kOhm
@@ -21,7 +22,7 @@ vread vread_src 0 0.05
 rvread vread_src vread 10k
 
 * system bias generator, on its own supply so that IDD is the IP alone
-vbias_supply bias_vdd 0 {vdd}
+vbias_supply bias_vdd 0 pwl(0 {vdd * (1 - supply_ramp)} 10u {vdd})
 ibias_ref bias_ref 0 200n
 XMbias_ref bias_ref bias_ref bias_vdd bias_vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbias_out ibias bias_ref bias_vdd bias_vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
