@@ -24,7 +24,8 @@ proc device {name generator cx cy args} {
     select clear
 }
 
-# Via stack between two metals, centred on a point, one cut size per layer pair
+# Via stack between two metals, centred on a point. A pad under 0.32 um leaves the metals too
+# little enclosure of the cut (via.5a, m2.5) unless wider metal surrounds it.
 proc vias {from to cx cy {size 0.5}} {
     set order {locali metal1 metal2 metal3 metal4 metal5}
     set contact {viali m2contact m3contact via3 via4}

@@ -1,8 +1,8 @@
 """make crossings: each block's shortest bench at the crossings of benches/crossings.toml.
 
 Writes the tables of doc/crossings.md between its markers, from signoff sim's own figure and
-row lines. The runs take about 20 minutes on 4 cores; --table writes the tables again from the
-logs of the last runs.
+row lines. The runs take about 20 minutes on 4 cores. Group names as arguments run those groups
+alone; --table writes the tables again from the logs of the last runs.
 """
 
 import re
@@ -114,10 +114,25 @@ def tables(groups):
             + "\n".join(verdict_lines))
 
 
+def attempt(group):
+    try:
+        run(group, 2)
+    except RuntimeError as problem:
+        return str(problem)
+    return None
+
+
 def main(argv):
     if "--table" not in argv:
+        chosen = [group for group in GROUPS if not argv or group[0] in argv]
+        unknown = set(argv) - {group[0] for group in GROUPS}
+        if unknown:
+            raise RuntimeError(f"no group {', '.join(sorted(unknown))}; groups are "
+                               f"{', '.join(group[0] for group in GROUPS)}")
         with ThreadPoolExecutor(max_workers=2) as pool:
-            list(pool.map(lambda group: run(group, 2), GROUPS))
+            problems = [problem for problem in pool.map(attempt, chosen) if problem]
+        if problems:
+            raise RuntimeError("; ".join(problems))
     text = DOCUMENT.read_text()
     if BEGIN not in text or END not in text:
         raise RuntimeError(f"{DOCUMENT} has lost its markers")
