@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second set
-of cases was found later by reading the plan and the specification. Each case below was worked
+of cases was found later by reading the plan and the specification. Cases 14 to 19 come from a
+review of the first cut as built, by one reviewer who read its netlists and RTL. Each case below was worked
 through on paper; the last column names the run or test that now covers it. A case marked open
 is listed in ``signoff/pending`` with its figure.
 
@@ -102,3 +103,45 @@ is listed in ``signoff/pending`` with its figure.
      - START and RANGE_B are synchronous to CLK. The first rising edge that sees START high
        captures RANGE_B and clears DONE, OVER and ERR.
      - The controller bench (row logic_bench) changes RANGE_B on the clock after START and checks the range, and checks that DONE falls on the edge that sees START.
+   * - 14
+     - Power-down reset the controller only in its d_cosim wrapper. In silicon the header opens,
+       the decoupling holds the rail, and the controller keeps counting: 2 us of PD at clock 24
+       of INTEGRATE, RST_N high, then START, returns code 0 with DONE and no flag.
+     - serious
+     - PD is an input of the controller. PD or RST_N resets it at once, and two flip-flops on the
+       always-on supply (rtl/daesense_reset_sync.sv) release it two CLK edges after both are
+       inactive. The wrapper passes PD through.
+     - Row power_down_mid_conversion: 2 us of PD in INTEGRATE with RST_N high, then START, 47 kOhm in range A, every corner. The controller bench powers down in PARK, INTEGRATE and DEINT, and loads random values into the controller's registers at eight PD releases.
+   * - 15
+     - gate_low was set only on entry into SETTLE_CELL from PARK. A START that misses its setup
+       time can reach SETTLE_CELL through another state, and the cell then makes with the
+       clamp gate free (about 0.13 V on BL at 2 MOhm, ff).
+     - minor
+     - gate_low is asserted for the first clock of every rise of sel_cell, whatever the phase
+       before it.
+     - The controller bench checks on every clock that sel_cell never rises without gate_low.
+   * - 16
+     - PARK leaves INT at the falling trip, some 8 mV of hysteresis below the rising trip, so
+       the smallest readings never lift CMP and read 0.
+     - minor
+     - Stated in the README from a run. No specified point is affected.
+     - `signoff sim signoff/daesense.toml convert --corner tt --at range_b=1 --at rcell=6meg,8meg,12meg,15meg` and the same at 7meg with the integrator and comparator extracted: 6 and 7 MOhm read 6 (ideal 6.40 and 5.48), 8 MOhm and above read 0 (ideal 4.80 at 8 MOhm). The README states it.
+   * - 17
+     - The whole-run peak rows claimed power-up, but convert starts from an operating point
+       with the supply already up.
+     - minor
+     - A supply ramp is added, and the whole-run rows are named for what they cover.
+     - Row peak_cell_supply_ramp: both supplies ramp from 0 to 1.98 V in 10 us, range B, 2 MOhm, every corner. Rows peak_cell_whole_run_a and _b are now described as starting in power-down with the supply up.
+   * - 18
+     - make sim printed the verdict of every row at its own run's values, so a range A run
+       reported code_error_b as met.
+     - minor
+     - make sim prints the conversion's own figures and the netlist, and leaves verdicts to
+       signoff run.
+     - tests/test_cli.py checks the printed figures and that no verdict is printed.
+   * - 19
+     - power_down_current is met with the controller as d_cosim, which leaks nothing.
+     - minor
+     - The README says so beside the figure until the synthesised controller's cells stand
+       behind the header in the power_down bench.
+     - The note beside power_down_current in the README.

@@ -91,7 +91,7 @@ Run: signoff run signoff/daesense.toml of commit e64c712 on 2026-12-23, every an
 ## Getting started
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`), together
-with ngspice 45 (with XSPICE d_cosim), OpenVAF, Verilator, Icarus Verilog, make, g++ and
+with ngspice 45 (with XSPICE d_cosim), OpenVAF, Verilator, Icarus Verilog, Magic, make, g++ and
 Python 3.11 with the packages of `requirements.txt` (numpy, pytest). Only a run whose last line is SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 
@@ -102,20 +102,24 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`bash .ci/run` does what CI does: it installs the packages, builds the cell model and the
-controller's d_cosim library from source, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`.
+`bash .ci/run` does what CI does: it installs the packages, builds the cell model, the
+controller's d_cosim library and the drawn core from source, runs `make test`, runs
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Make targets
 
 | Target | What it runs |
 |---|---|
-| `make sim RANGE=A R=47k` | one conversion at typical through `signoff sim ... convert`, printing the code, the ideal code, the error, the peak cell voltage and the supply current |
+| `make sim RANGE=A R=47k` | one conversion at typical through `signoff sim ... convert`, printing the code, the ideal code, the error, the peak cell voltage, the supply current, the conversion time, OVER and ERR, and which blocks are extracted; verdicts are left to `signoff run` |
 | `make sim RANGE=B R=1.2M CORNER=ss TEMP=0` | the same at a named corner (tt, ss, ff) and temperature (0 to 70 C) |
 | `make mismatch RANGE=A` | the path gain ratio over 30 fixed mismatch seeds at typical |
 | `make test` | the Python tests (pytest) and the controller's benches |
 | `make build` | the cell model (`build/models/memristor.osdi`) and the d_cosim library |
-| `make layout`, `make pex`, `make sweep` | not built yet; they stop with a message |
+| `make layout` | the five drawn core blocks from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/` |
+| `make layout-png` | `doc/layout.png` from that GDS, through KLayout |
+| `make pex` | convert at the six code-error resistances and the clamp loop at 20 kOhm and 2 MOhm, at typical, with the drawn blocks extracted |
+| `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives beyond the sign-off corners, outside CI; writes `doc/crossings.md` |
+| `make sweep` | not built yet; it stops with a message |
 
 R takes a unit: `47k`, `1.2M` (passed to ngspice as `1.2meg`, since ngspice reads M as milli) or
 `500ohm`. A value without a unit, an unknown range or an unknown corner stops with a message
@@ -130,8 +134,8 @@ that names the allowed values.
 | VREAD | analog in | 50 mV read bias, high impedance |
 | IBIAS | analog in | 200 nA bias current into the front end, opened in power-down |
 | CLK | in | 1 MHz conversion clock |
-| RST_N | in | asynchronous reset, released synchronously |
-| PD | in | power-down |
+| RST_N | in | asynchronous reset, released two CLK edges after RST_N and PD are both inactive |
+| PD | in | power-down, which also resets the controller at once |
 | START | in | synchronous to CLK; the first rising edge that sees it high starts a conversion |
 | RANGE_B | in | synchronous to CLK; taken on the same edge as START (0 for range A, 1 for range B) |
 | CODE[7:0], DONE, OVER, ERR | out | result, valid flag, over-range, park error |
@@ -159,22 +163,38 @@ returns 255 with OVER set. ERR is set if CMP is already low when PARK starts or 
 trip within 64 clocks, and the conversion then ends at once with code 0. Every conversion runs
 PRECHARGE and PARK, so a read directly after an over-range read is right.
 
+PARK leaves INT at the comparator's falling trip, about 8 mV of hysteresis below its rising
+trip, so the smallest readings never lift CMP and read 0. In range B at typical a 6 MOhm cell
+reads 6 (ideal 6.40) and a 7 MOhm cell reads 6 (ideal 5.48), while 8 MOhm (ideal 4.80), 12 and
+15 MOhm read 0. A reading below about 5 LSB therefore reads 0, as an open bitline does. No point
+of the specified ranges comes near this (the smallest is 14.6 in hot silicon). These figures come
+from `signoff sim signoff/daesense.toml convert --corner tt --at range_b=1 --at rcell=6meg,8meg,12meg,15meg` and the same at 7meg
+with the integrator and comparator extracted and the other blocks as schematic.
+
 In power-down IBIAS is opened at the front end, the controller's rail is switched off by a
-pfet_01v8_hvt header and held in reset, and the drivers force BL, x, the clamp gate and INT to
-VSS with every load switch open.
+pfet_01v8_hvt header, and the drivers force BL, x, the clamp gate and INT to VSS with every load
+switch open. PD resets the controller at once. Two flip-flops on the always-on supply
+(rtl/daesense_reset_sync.sv) release that reset two CLK edges after PD and RST_N are both
+inactive, so the controller's rail is back before its state machine runs.
+
+Note that the power_down_current figure above is taken with the controller as d_cosim, which
+draws no current. Only the header and the controller's output cells behind it are transistors
+there, and the header bounds the logic's leakage to about 0.3 nA at ff and 70 C. The
+synthesised controller's kit cells are not yet in that bench.
 
 ## Repository
 
 | Folder | Content |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `daesense_NAME.sp` (`daesense_drivers.sp` is typed out by `scripts/gen_drivers.py`) |
-| `rtl/` | the controller `daesense_ctrl.sv`, its one-vector d_cosim wrapper and build rules |
+| `layout/` | the Magic Tcl script of the drawn core, `daesense_core.tcl`, and one file a drawn block |
+| `rtl/` | the controller `daesense_ctrl.sv`, its reset release `daesense_reset_sync.sv`, its one-vector d_cosim wrapper and build rules |
 | `tb/` | the controller's self-checking bench, its reset test and a d_cosim deck |
 | `models/` | the cell, a threshold memristor in Verilog-A |
 | `benches/` | the ngspice decks that `signoff` runs |
 | `daesense/` | Python: units, raw files, the convert measurement, the make entry points |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project wrote |
-| `signoff/` | the configuration, the copied locked limits and the pending list |
+| `signoff/` | the configurations (`daesense.toml` for the whole front end, `daesense_core.toml` for the drawn core), the copied locked limits and the pending list |
 | `doc/` | the design review and the design failures met |
 
 The cell model follows "Design and Application of Sequential Logic Circuits Based on

@@ -110,3 +110,30 @@ and the reversing gate stays held for that clock.
 is given, and a row with its own supply and temperature added a second run. The edge cases now
 have their own bench name on the same deck, and make sim counts a run as done when the bench
 printed its figures.
+
+## Layout
+
+**Integrator units larger than the generator draws.** The schematic's ten 31.5 um MIM units
+could not be drawn, because the kit's generator stops at 30 um a side and clips larger values
+with a warning. The integrator is now twelve 29 um units (20.4 pF) in one 4 x 3 array.
+
+**Straps drawn at half scale.** The first integrator straps landed at twice their intended
+coordinates and missed every terminal. Magic's `box values` reports internal units (5 nm) but
+reads its arguments as lambda (10 nm). Every coordinate is now given with the `i` suffix.
+
+**Ports on generated shapes.** LVS reported the precharge switch's ports as unlabelled. A port
+label must lie on a shape of the top cell, not only over a terminal of a generated device, so
+a small patch of the terminal's metal is painted under each label.
+
+**MIM columns apart.** The generator joins the units of an array column by column, so the first
+extraction showed four capacitors. The bottom plates are now bridged on metal3 between the
+columns, and the top-plate stubs meet in a metal4 strap above the array.
+
+**Narrow via pads.** A 0.3 um metal1 to metal2 pad encloses its cut by 0.075 um, and via.5a and
+m2.5 ask for 0.085 um on two adjacent sides. Every via1 pad in the comparator is 0.32 um.
+
+**Comparator wells too close.** The current-source row's well and the hysteresis stack's well
+ended 0.15 um apart, which nwell.2a refuses. An n-well bar now joins them.
+
+**Via beside a strap.** A vdd via on the power-down switch's ring came 0.13 um from the metal1
+strap that joins the source to the ring. The via moved 0.5 um along the ring.
