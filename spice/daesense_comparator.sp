@@ -8,10 +8,13 @@ XPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 p
 XPT1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair in its own well and at W/L = 8, which keeps the tail source saturated with VT at
-* 0.5 V and vdd at 1.62 V (ss, 0 C)
-XP1 a inp tail tail sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP2 o1 inn tail tail sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Input pair in its own well and at W/L = 8 a side, which keeps the tail source saturated with
+* VT at 0.5 V and vdd at 1.62 V (ss, 0 C). Each side is two W=4 fingers of the ABBA row, as
+* drawn, so the schematic uses the layout's model bin.
+XP1A a inp tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1B a inp tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2A o1 inn tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2B o1 inn tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror load, L=2 for first-stage gain
 XN3 a a vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

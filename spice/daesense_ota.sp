@@ -19,8 +19,12 @@ XPT1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XPT2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair in weak inversion, bulk tied to the tail to save headroom at 50 mV inputs
-XP1 fold1 inp tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 fold2 inn tail tail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each side is two W=2 units, as drawn in the common-centroid row, which keeps the schematic in
+* the same model bin as the layout.
+XP1A fold1 inp tail tail sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1B fold1 inp tail tail sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2A fold2 inn tail tail sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2B fold2 inn tail tail sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folding sinks, three units a side (300 nA), L=4 for output resistance at 0.16 V
 XNS1A fold1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
