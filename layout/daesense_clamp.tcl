@@ -2,34 +2,6 @@
 
 begin_cell daesense_clamp
 
-proc clamp_hline {layer x1 x2 y {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc clamp_vline {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Via stack with a landing pad on every metal, wide enough for the cut enclosure rules
-proc clamp_via {from to x y} {
-    set order {locali metal1 metal2 metal3 metal4}
-    set cuts {0.17 0.26 0.28 0.32}
-    for {set level [lsearch $order $from]} {$level < [lsearch $order $to]} {incr level} {
-        set size [lindex $cuts $level]
-        vias [lindex $order $level] [lindex $order [expr {$level + 1}]] $x $y $size
-        set half [expr {$size / 2.0 + 0.06}]
-        foreach layer [lrange $order $level [expr {$level + 1}]] {
-            if {$layer ne "locali"} {
-                rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-            }
-        }
-    }
-}
-
 # One row, from the left: XGATE_LOW and XX_LOW, the clamp, XFORCE_CELL, XBL_LOW, XSENSE_CELL
 # and XSENSE_REF, XFORCE_REF. Guard rings stand on a common vss rail at y = 0.
 device xlow sky130_fd_pr__nfet_01v8 2.23 0.84 w 0.42 l 1 nf 2 doverlap 0 topc 1 botc 0 viagb 100
@@ -47,53 +19,53 @@ foreach x {1.945 2.515 13.305} {
 
 # drain and source contacts to metal2
 foreach x {0.655 3.805 5.515 9.515 10.305 12.015 15.015 15.805 16.375 17.165 18.875 19.665} {
-    clamp_via metal1 metal2 $x 0.685
+    via metal1 metal2 $x 0.685
 }
 
 # x: clamp source, force switches and its pull-down on a metal3 bus under the row
 foreach x {3.805 5.515 9.515 19.665} {
-    clamp_vline metal2 $x 0.685 -1.0
-    clamp_via metal2 metal3 $x -1.0
+    vline metal2 $x 0.685 -1.0
+    via metal2 metal3 $x -1.0
 }
-clamp_hline metal3 3.805 19.665 -1.0 0.4
+hline metal3 3.805 19.665 -1.0 0.4
 
 # The bitline and the reference each get a force strap and a sense strap that meet only at
 # their pin, so the switch and strap drops stay inside the loop. XBL_LOW hangs on the bitline
 # force strap.
-clamp_hline metal2 10.305 12.015 0.685
-clamp_vline metal2 11.16 0.685 -2.4
-clamp_vline metal2 15.015 0.685 -2.4
-clamp_hline metal2 11.16 15.015 -2.4
-clamp_vline metal2 17.165 0.685 -2.4
-clamp_vline metal2 18.875 0.685 -2.4
-clamp_hline metal2 17.165 18.875 -2.4
+hline metal2 10.305 12.015 0.685
+vline metal2 11.16 0.685 -2.4
+vline metal2 15.015 0.685 -2.4
+hline metal2 11.16 15.015 -2.4
+vline metal2 17.165 0.685 -2.4
+vline metal2 18.875 0.685 -2.4
+hline metal2 17.165 18.875 -2.4
 
 # The sense track runs 1.6 um clear of the x bus to keep the force path's coupling into the
 # amplifier input down (0.5 fF instead of 1.1 fF with the tracks at minimum pitch).
-clamp_hline metal2 15.805 16.375 0.685
-clamp_vline metal2 16.09 0.685 -3.0
-clamp_via metal2 metal3 16.09 -3.0
-clamp_hline metal3 0.2 16.09 -3.0 0.4
+hline metal2 15.805 16.375 0.685
+vline metal2 16.09 0.685 -3.0
+via metal2 metal3 16.09 -3.0
+hline metal3 0.2 16.09 -3.0 0.4
 
 # clamp gate and its pull-down drain
-clamp_vline metal2 0.655 0.685 3.0
-clamp_hline metal2 0.2 6.0 3.0
-clamp_vline metal2 6.0 3.0 1.75
-clamp_via metal1 metal2 6.0 1.75
+vline metal2 0.655 0.685 3.0
+hline metal2 0.2 6.0 3.0
+vline metal2 6.0 3.0 1.75
+via metal1 metal2 6.0 1.75
 
 # clamp drain
-clamp_via metal1 metal2 7.805 1.0
-clamp_vline metal2 7.805 1.0 4.2
+via metal1 metal2 7.805 1.0
+vline metal2 7.805 1.0 4.2
 
 # switch gates
 foreach {x y top} {1.3 1.17 4.2  3.16 1.17 4.2  12.66 1.17 4.2
                    9.91 2.75 3.6  15.41 1.17 3.6  16.77 1.17 3.0  19.27 1.25 3.0} {
-    clamp_vline metal1 $x $y $top 0.23
+    vline metal1 $x $y $top 0.23
 }
 foreach {x1 x2 y} {9.91 15.41 3.6  16.77 19.27 3.0} {
-    clamp_via metal1 metal2 $x1 $y
-    clamp_via metal1 metal2 $x2 $y
-    clamp_hline metal2 $x1 $x2 $y
+    via metal1 metal2 $x1 $y
+    via metal1 metal2 $x2 $y
+    hline metal2 $x1 $x2 $y
 }
 
 pin vss metal1 0.2 0 1

@@ -36,6 +36,36 @@ proc vias {from to cx cy {size 0.5}} {
     }
 }
 
+# Wire of a given width along a line between two points, its ends extended by half the width
+proc hline {layer x1 x2 y {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Via stack at the minimum cut of each level, with a landing pad on every metal wide enough
+# for the cut enclosure rules
+proc via {from to x y} {
+    set order {locali metal1 metal2 metal3 metal4}
+    set cuts {0.17 0.26 0.28 0.32}
+    for {set level [lsearch $order $from]} {$level < [lsearch $order $to]} {incr level} {
+        set size [lindex $cuts $level]
+        vias [lindex $order $level] [lindex $order [expr {$level + 1}]] $x $y $size
+        set half [expr {$size / 2.0 + 0.06}]
+        foreach layer [lrange $order $level [expr {$level + 1}]] {
+            if {$layer ne "locali"} {
+                rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            }
+        }
+    }
+}
+
 # Port label on a metal, at a point over its terminal. The label needs a shape of the top
 # cell under it, so a small patch is painted there.
 proc pin {name layer x y index} {

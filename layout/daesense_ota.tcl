@@ -2,34 +2,6 @@
 
 begin_cell daesense_ota
 
-proc ota_hline {layer x1 x2 y {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc ota_vline {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Via stack with a landing pad on every metal, wide enough for the cut enclosure rules
-proc ota_via {from to x y} {
-    set order {locali metal1 metal2 metal3 metal4}
-    set cuts {0.17 0.26 0.28 0.32}
-    for {set level [lsearch $order $from]} {$level < [lsearch $order $to]} {incr level} {
-        set size [lindex $cuts $level]
-        vias [lindex $order $level] [lindex $order [expr {$level + 1}]] $x $y $size
-        set half [expr {$size / 2.0 + 0.06}]
-        foreach layer [lrange $order $level [expr {$level + 1}]] {
-            if {$layer ne "locali"} {
-                rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-            }
-        }
-    }
-}
-
 # Stub from a source stripe to the guard ring metal of its own device
 proc ota_stub {x y1 y2} {
     rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
@@ -77,10 +49,10 @@ foreach x {-19.155 -14.295 -9.435 -4.575 0.285 5.145 10.005 14.865} {
 ota_stub -14.575 14.1 13.6
 rect metal1 -4.2 9.655 -3.0 9.885
 rect metal1 -4.015 9.655 -3.785 13.675
-ota_via metal1 metal3 -4.0 9.77
-ota_via metal1 metal3 -4.0 2.63
-ota_vline metal3 -4.0 2.63 9.77 0.3
-ota_via metal1 metal3 17.5 2.63
+via metal1 metal3 -4.0 9.77
+via metal1 metal3 -4.0 2.63
+vline metal3 -4.0 2.63 9.77 0.3
+via metal1 metal3 17.5 2.63
 rect metal3 17.2 2.63 17.8 4.3
 
 # bias gates: ib strap with the XPD diode, vbn strap with the XND diode
@@ -90,114 +62,114 @@ rect metal1 -18.9 2.005 18.9 2.235
 rect metal1 -14.98 1.8 -14.75 2.1
 
 # vbn from XPN down to the sink gates
-ota_via metal1 metal3 -17.445 29.3
-ota_via metal1 metal3 -17.445 2.12
-ota_vline metal3 -17.445 2.12 29.3 0.3
+via metal1 metal3 -17.445 29.3
+via metal1 metal3 -17.445 2.12
+vline metal3 -17.445 2.12 29.3 0.3
 
 # vcn from XPC to the NMOS cascode gates and their diode
-ota_via metal1 metal3 -6.005 29.3
-ota_via metal1 metal3 -6.005 14.73
-ota_vline metal3 -6.005 14.73 29.3 0.3
+via metal1 metal3 -6.005 29.3
+via metal1 metal3 -6.005 14.73
+vline metal3 -6.005 14.73 29.3 0.3
 rect metal1 -4.6 14.6 -4.17 14.845
 rect metal1 -4.4 14.3 -4.17 14.845
 rect metal1 -2.35 18.405 2.35 18.635
-ota_via metal2 metal3 -6.005 18.52
-ota_hline metal2 -6.005 -1.9 18.52
-ota_via metal1 metal2 -1.9 18.52
+via metal2 metal3 -6.005 18.52
+hline metal2 -6.005 -1.9 18.52
+via metal1 metal2 -1.9 18.52
 
 # vcp from XNP up the side of the MIM to the PMOS cascode gates and their diode
-ota_via metal1 metal2 19.155 0
-ota_hline metal2 14.8 19.155 0
-ota_via metal2 metal3 14.8 0
-ota_vline metal3 14.8 0 25.04 0.3
-ota_via metal1 metal3 14.8 25.04
+via metal1 metal2 19.155 0
+hline metal2 14.8 19.155 0
+via metal2 metal3 14.8 0
+vline metal3 14.8 0 25.04 0.3
+via metal1 metal3 14.8 25.04
 rect metal1 13.2 24.925 14.8 25.155
 rect metal1 13.46 24.925 13.69 25.4
 rect metal1 -1.35 25.625 1.35 25.855
-ota_via metal1 metal2 1.0 25.74
-ota_via metal1 metal2 5.0 25.04
-ota_hline metal2 1.0 5.0 25.74
-ota_vline metal2 5.0 25.04 25.74
+via metal1 metal2 1.0 25.74
+via metal1 metal2 5.0 25.04
+hline metal2 1.0 5.0 25.74
+vline metal2 5.0 25.04 25.74
 
 # tail from XPT1 and XPT2 down to the pair, with stubs that tie the pair well to it
 foreach x {-14.585 -8.865} {
-    ota_via metal1 metal2 $x 29.9
+    via metal1 metal2 $x 29.9
 }
-ota_hline metal2 -14.585 -8.865 29.9
-ota_via metal2 metal3 -12.0 29.9
-ota_vline metal3 -12.0 6.6 29.9 0.3
-ota_via metal2 metal3 -12.0 6.6
-ota_hline metal2 -12.0 1.29 6.6
+hline metal2 -14.585 -8.865 29.9
+via metal2 metal3 -12.0 29.9
+vline metal3 -12.0 6.6 29.9 0.3
+via metal2 metal3 -12.0 6.6
+hline metal2 -12.0 1.29 6.6
 foreach x {-1.29 1.29} {
-    ota_via metal1 metal2 $x 6.6
+    via metal1 metal2 $x 6.6
     ota_stub $x 5.1 4.6
 }
 
 # Both fold nodes run as straight metal3 trunks through the pair and up to the cascode
 # sources, so fold1 and fold2 see the same wiring.
 foreach x {-10.005 -0.285 14.295} {
-    ota_via metal1 metal2 $x 0.9
+    via metal1 metal2 $x 0.9
 }
-ota_hline metal2 -10.005 14.295 0.9
+hline metal2 -10.005 14.295 0.9
 foreach x {-5.145 4.575 9.435} {
-    ota_via metal1 metal2 $x -0.9
+    via metal1 metal2 $x -0.9
 }
-ota_hline metal2 -5.145 9.435 -0.9
-ota_via metal1 metal2 2.58 5.4
-ota_via metal1 metal3 -2.58 5.4
-ota_hline metal2 -2.58 2.58 5.4
-ota_via metal1 metal2 0 6.0
-ota_hline metal2 0 2.575 6.0
-ota_via metal2 metal3 2.575 6.0
-ota_via metal2 metal3 -2.575 0.9
-ota_via metal2 metal3 2.575 -0.9
-ota_via metal1 metal3 -2.575 11.0
-ota_via metal1 metal3 2.575 11.0
-ota_vline metal3 -2.575 0.9 11.0 0.3
-ota_vline metal3 2.575 -0.9 11.0 0.3
+hline metal2 -5.145 9.435 -0.9
+via metal1 metal2 2.58 5.4
+via metal1 metal3 -2.58 5.4
+hline metal2 -2.58 2.58 5.4
+via metal1 metal2 0 6.0
+hline metal2 0 2.575 6.0
+via metal2 metal3 2.575 6.0
+via metal2 metal3 -2.575 0.9
+via metal2 metal3 2.575 -0.9
+via metal1 metal3 -2.575 11.0
+via metal1 metal3 2.575 11.0
+vline metal3 -2.575 0.9 11.0 0.3
+vline metal3 2.575 -0.9 11.0 0.3
 
 # pair gates: inn across the inner fingers, inp over them on metal2
 rect metal1 -1.125 7.225 1.125 7.455
-ota_vline metal1 0 7.34 9.0 0.23
-ota_via metal1 metal2 0 9.0
-ota_hline metal2 -20.4 0 9.0
+vline metal1 0 7.34 9.0 0.23
+via metal1 metal2 0 9.0
+hline metal2 -20.4 0 9.0
 foreach x {-1.935 1.935} {
-    ota_via metal1 metal2 $x 7.34
-    ota_vline metal2 $x 7.34 8.4
+    via metal1 metal2 $x 7.34
+    vline metal2 $x 7.34 8.4
 }
-ota_hline metal2 -20.4 1.935 8.4
+hline metal2 -20.4 1.935 8.4
 
 # mir and out from the NMOS cascode drains to the PMOS cascode drains, mir on to the load gates
 foreach {stripe trunk top} {-0.285 -0.9 27.94  0.285 0.9 22.0} {
-    ota_via metal1 metal2 $stripe 17.6
-    ota_hline metal2 $stripe $trunk 17.6
-    ota_via metal2 metal3 $trunk 17.6
-    ota_vline metal3 $trunk 17.6 $top 0.3
-    ota_via metal1 metal2 $stripe 22.0
-    ota_hline metal2 $stripe $trunk 22.0
-    ota_via metal2 metal3 $trunk 22.0
+    via metal1 metal2 $stripe 17.6
+    hline metal2 $stripe $trunk 17.6
+    via metal2 metal3 $trunk 17.6
+    vline metal3 $trunk 17.6 $top 0.3
+    via metal1 metal2 $stripe 22.0
+    hline metal2 $stripe $trunk 22.0
+    via metal2 metal3 $trunk 22.0
 }
 rect metal1 -5.2 27.83 5.2 28.05
-ota_via metal1 metal3 -0.9 27.94
+via metal1 metal3 -0.9 27.94
 
 # top1 and top2 from the cascode sources up to the mirror load drains
-ota_via metal1 metal3 -1.575 24.8
-ota_vline metal3 -1.575 24.8 29.9 0.3
-ota_via metal2 metal3 -1.575 29.9
+via metal1 metal3 -1.575 24.8
+vline metal3 -1.575 24.8 29.9 0.3
+via metal2 metal3 -1.575 29.9
 foreach x {-3.145 3.145} {
-    ota_via metal1 metal2 $x 29.9
+    via metal1 metal2 $x 29.9
 }
-ota_hline metal2 -3.145 3.145 29.9
-ota_via metal1 metal3 1.575 24.8
-ota_vline metal3 1.575 24.8 28.6 0.3
-ota_via metal2 metal3 1.575 28.6
-ota_hline metal2 0.285 1.575 28.6
-ota_via metal1 metal2 0.285 28.6
+hline metal2 -3.145 3.145 29.9
+via metal1 metal3 1.575 24.8
+vline metal3 1.575 24.8 28.6 0.3
+via metal2 metal3 1.575 28.6
+hline metal2 0.285 1.575 28.6
+via metal1 metal2 0.285 28.6
 rect metal1 -0.285 29.185 0.285 29.415
 
 # The output reaches the MIM top plate on metal4, clear of the bottom plate on metal3.
-ota_via metal3 metal4 0.9 20.0
-ota_hline metal4 0.9 18.0 20.0 0.6
+via metal3 metal4 0.9 20.0
+hline metal4 0.9 18.0 20.0 0.6
 
 pin vdd metal1 -7.15 30.735 1
 pin vss metal1 0 -2.63 2

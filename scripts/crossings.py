@@ -29,10 +29,11 @@ GROUPS = [
     ("convert_b", "convert", CROSSINGS, ["range_b=1", "rcell=200k,630k,2meg"], None,
      ["code_error_b", "peak_cell_b"]),
     ("power_down", "power_down", CROSSINGS, [], None, ["power_down_current"]),
-    ("ratio_300", "gain_ratio", "tt", ["range_b=0,1"], 300, ["gain_ratio_a", "gain_ratio_b"]),
+    ("ratio_300_a", "gain_ratio", "tt", ["range_b=0"], 300, ["gain_ratio_a"]),
+    ("ratio_300_b", "gain_ratio", "tt", ["range_b=1"], 300, ["gain_ratio_b"]),
 ]
 
-ROW_LINE = re.compile(r"^row (\w+), (.*?): (.*?) at (\S+)(.*)$")
+ROW_LINE = re.compile(r"^row (\w+), (.*?): (.*?\)) at (\S+)(.*)$")
 
 # figures shown for each bench
 SHOWN = {

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from the last whole sign-off run.
+"""Writes the results table of README.md from the last whole sign-off runs.
 
-The table sits between the two result markers of README.md and names the run that made it.
+The table sits between the two result markers of README.md and names the runs that made it:
+the whole front end (signoff/daesense.toml), then the drawn core (signoff/daesense_core.toml).
 """
 
 import argparse
@@ -37,9 +38,12 @@ def netlist(status):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="how the run was made, e.g. its command and date")
-    parser.add_argument("--table", default=str(ROOT / "build/signoff/daesense/spec/table.md"))
+    parser.add_argument("--table", action="append",
+                        help="spec/table.md of a run (default: both configurations' last runs)")
     arguments = parser.parse_args()
-    rows = read_table(Path(arguments.table))
+    tables = arguments.table or [str(ROOT / f"build/signoff/{name}/spec/table.md")
+                                 for name in ("daesense", "daesense_core")]
+    rows = [row for table in tables for row in read_table(Path(table))]
     out = [BEGIN, "", f"Run: {arguments.run}.", "",
            "| Row | Limit | Figure | Unit | Where | Netlist | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows:
