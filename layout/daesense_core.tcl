@@ -12,7 +12,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A generated device is symmetric about its own origin, so it is placed by its centre.
+# A generated device is placed by the centre of its bounding box. With a guard ring that is the
+# ring's centre; a device without one and with gate contacts on one side only sits off it.
 proc device {name generator cx cy args} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$args
@@ -49,8 +50,9 @@ proc vline {layer x y1 y2 {width 0.26}} {
         [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# Via stack at the minimum cut of each level, with a landing pad on every metal wide enough
-# for the cut enclosure rules
+# Via stack up to metal4 at the minimum cut of each level, with a landing pad on every metal
+# wide enough for the cut enclosure rules. A lone metal3 pad is under met3.6's minimum area, so
+# a wire must touch it.
 proc via {from to x y} {
     set order {locali metal1 metal2 metal3 metal4}
     set cuts {0.17 0.26 0.28 0.32}

@@ -1,0 +1,434 @@
+# daesense_mirror: PMOS range mirror, PO steering, NMOS reversing mirror with held gate
+
+begin_cell daesense_mirror
+
+# Kit device with its origin at (x, y). The generator places a device by its lower-left
+# corner, and the long-channel and one-sided-contact devices are not symmetric about their
+# origin, so the cell is placed again by its origin.
+proc mirror_place {generator x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator placed {*}$args
+    select cell placed
+    set definition [instance list celldef]
+    delete
+    select clear
+    box values 0 0 0 0
+    getcell $definition child 0 0 parent [nm $x]i [nm $y]i
+    select clear
+}
+
+# Via stack with one square landing on every metal it joins, for stacks to metal4 and metal5:
+# the core's minimum landings would leave an isolated metal3 pad under its minimum area, and
+# via4 needs a cut of its own size.
+proc mirror_stack {from to x y {patch 0.5}} {
+    set order {locali metal1 metal2 metal3 metal4 metal5}
+    set cuts {viali m2contact m3contact via3 via4}
+    set half [expr {$patch / 2.0}]
+    for {set level [lsearch $order $from]} {$level <= [lsearch $order $to]} {incr level} {
+        rect [lindex $order $level] [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level [lsearch $order $from]} {$level < [lsearch $order $to]} {incr level} {
+        set cut [expr {$level == 4 ? 0.6 : 0.16}]
+        rect [lindex $cuts $level] [expr {$x - $cut}] [expr {$y - $cut}] \
+            [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# Via1 on a narrow source or drain stripe, its landings long along the stripe
+proc mirror_svia {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Metal2 stub from a source or drain stripe to a metal3 track
+proc mirror_stub {x y track} {
+    mirror_svia $x $y
+    vline metal2 $x $y $track 0.28
+    rect m3contact [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
+}
+
+
+# PMOS range mirror: one row of 112 fingers of 17.5/0.7, four fingers a unit. Counting
+# drain stripes from the centre outwards: XPOUT1 (so1), half of one range B unit on each
+# side, then I I B repeated four times (I: input to sin, B: range B to so9) and a dummy unit.
+# Each half mirrors the other, so every group has its centroid on XPOUT1.
+mirror_place sky130_fd_pr__pfet_01v8 0 0 w 17.5 l 0.7 nf 112 topc 1 botc 0 guard 1 viagl 100 viagr 100
+
+proc mirror_stripe {k} { return [expr {-55.44 + 0.99 * $k}] }
+
+# owner of every drain stripe
+set owner [dict create 1 dummy 3 dummy 109 dummy 111 dummy 55 a 57 a 53 b 59 b]
+set kinds {b i i b i i b i i b i i}
+for {set unit 1} {$unit <= 12} {incr unit} {
+    set kind [lindex $kinds [expr {$unit - 1}]]
+    foreach k [list [expr {4 * $unit + 1}] [expr {4 * $unit + 3}]] {
+        dict set owner $k $kind
+        dict set owner [expr {112 - $k}] $kind
+    }
+}
+
+# straps over the fingers: vdd at top and bottom, sin, so9 and so1 between
+set strap [dict create vdd_top 6.5 i 3.5 b 0.5 a -2.5 vdd_bottom -5.5]
+hline metal2 -56.125 56.125 6.5 0.8
+hline metal2 -56.125 56.125 -5.5 0.8
+hline metal2 [expr {[mirror_stripe 7] - 0.2}] [expr {[mirror_stripe 105] + 0.2}] 3.5 0.8
+hline metal2 [expr {[mirror_stripe 5] - 0.2}] [expr {[mirror_stripe 107] + 0.2}] 0.5 0.8
+hline metal2 [expr {[mirror_stripe 55] - 0.2}] [expr {[mirror_stripe 57] + 0.2}] -2.5 0.8
+for {set k 0} {$k <= 112} {incr k} {
+    if {$k % 2 == 0 || [dict get $owner $k] eq "dummy"} {
+        via metal1 metal2 [mirror_stripe $k] 6.5
+        via metal1 metal2 [mirror_stripe $k] -5.5
+    } else {
+        via metal1 metal2 [mirror_stripe $k] [dict get $strap [dict get $owner $k]]
+    }
+}
+foreach x {-56.01 56.01} {
+    via metal1 metal2 $x 6.5
+    via metal1 metal2 $x -5.5
+}
+
+# Gate strap d over fingers 4 to 107, dummy gates to the ring
+rect metal1 [expr {[mirror_stripe 4] + 0.165}] 8.775 [expr {[mirror_stripe 107] + 0.825}] 9.005
+rect metal1 -56.125 8.775 [expr {[mirror_stripe 3] + 0.825}] 9.005
+rect metal1 [expr {[mirror_stripe 108] + 0.165}] 8.775 56.125 9.005
+
+# d runs above the ring and down both ends, so the gate is fed symmetrically
+hline metal1 -57.85 57.85 10.25 0.5
+foreach finger {4 55 56 107} {
+    vline metal1 [expr {[mirror_stripe $finger] + 0.495}] 8.9 10.1 0.3
+}
+foreach x {-57.6 57.6} {
+    via metal1 metal3 $x 10.25
+    vline metal3 $x 10.25 -13.8 0.5
+    via metal2 metal3 $x -13.8
+}
+
+
+# PMOS cascodes, one under each unit in the same order, gates on ib. Each source stripe
+# runs straight up into the drain stripe of its own unit.
+set cascode_y -12.9
+rect nwell -56.275 -15.72 56.275 -9.5
+hline metal2 -57.85 57.85 -13.8 0.8
+hline metal2 -49.9 49.9 -11.2 0.8
+hline metal1 -50.325 50.325 -15.54 0.23
+
+# kinds: i input, b range B, h half of the split range B unit, a always-on output
+proc mirror_cascode {k side kind} {
+    set x [expr {[mirror_stripe $k] + 0.395 * $side}]
+    set drain [expr {[mirror_stripe $k] + 0.79 * $side}]
+    if {$kind eq "h"} {
+        mirror_place sky130_fd_pr__pfet_01v8 $x [expr {$::cascode_y + 1.25}] \
+            w 2.5 l 0.5 nf 1 guard 0 topc 0 botc 1
+        vline metal1 $x -12.95 -15.5 0.23
+    } else {
+        mirror_place sky130_fd_pr__pfet_01v8 $x $::cascode_y w 5 l 0.5 nf 1 guard 0 topc 0 botc 1
+    }
+    vline metal1 [mirror_stripe $k] -10.3 -8.85 0.23
+    switch $kind {
+        i { via metal1 metal2 $drain -13.8 }
+        b - h { via metal1 metal2 $drain -11.2 }
+    }
+}
+for {set unit 1} {$unit <= 12} {incr unit} {
+    set kind [lindex $kinds [expr {$unit - 1}]]
+    mirror_cascode [expr {4 * $unit + 1}] 1 $kind
+    mirror_cascode [expr {111 - 4 * $unit}] -1 $kind
+}
+mirror_cascode 53 1 h
+mirror_cascode 59 -1 h
+mirror_cascode 55 1 a
+
+# po leaves the always-on cascode on metal3, between the two drain straps
+via metal1 metal3 -0.2 -12.5
+
+
+# Switches and bias below the cascodes: PMOS in one row inside the cascode well, NMOS in a
+# row below, their stripes joined by metal2 and taken to metal3 tracks between the rows.
+set prow -19.0
+set nrow -26.3
+set track [dict create po9 -21.0 po -21.8 int -22.6 dump -23.4 nout -24.2 nin -25.0]
+rect nwell -56.275 -20.6 7.5 -9.5
+
+hline metal3 2.4 6.7 [dict get $track po9] 0.4
+hline metal3 -7.2 3.6 [dict get $track po] 0.4
+hline metal3 -12.7 -3.0 [dict get $track int] 0.4
+hline metal3 -11.7 -6.3 [dict get $track dump] 0.4
+hline metal3 -24.25 -11.8 [dict get $track nout] 0.4
+hline metal3 -20.75 -7.3 [dict get $track nin] 0.4
+
+vline metal3 -0.2 -12.5 [dict get $track po] 0.5
+via metal2 metal3 6.5 -11.2
+vline metal3 6.5 -11.2 [dict get $track po9] 0.5
+
+# stripes of a transmission gate drawn as a PMOS above an NMOS of the same pitch
+proc mirror_pair {x stripes nets} {
+    foreach offset $stripes net $nets {
+        set column [expr {$x + $offset}]
+        mirror_svia $column $::prow
+        mirror_svia $column $::nrow
+        vline metal2 $column $::prow $::nrow 0.28
+        rect m3contact [expr {$column - 0.14}] [expr {[dict get $::track $net] - 0.14}] \
+            [expr {$column + 0.14}] [expr {[dict get $::track $net] + 0.14}]
+    }
+}
+
+# INT and the dump from the reversing output
+mirror_place sky130_fd_pr__pfet_01v8 -12.0 $prow w 0.42 l 0.15 nf 2 guard 0
+mirror_place sky130_fd_pr__nfet_01v8 -12.0 $nrow w 0.42 l 0.15 nf 2 guard 0
+mirror_pair -12.0 {-0.48 0 0.48} {int nout dump}
+
+# The output gate is driven crosswise: rev_int on the NMOS INT finger and the PMOS dump
+# finger, rev_int_b on the other two.
+vline metal1 -12.24 [expr {$prow - 0.5}] -22.9 0.23
+hline metal1 -12.24 -11.76 -22.9 0.23
+vline metal1 -11.76 -22.9 [expr {$nrow + 0.5}] 0.23
+vline metal1 -12.24 [expr {$nrow - 0.5}] [expr {$nrow - 1.3}] 0.23
+via metal1 metal2 -12.24 [expr {$nrow - 1.3}]
+vline metal1 -11.76 [expr {$prow + 0.5}] [expr {$prow + 1.3}] 0.23
+via metal1 metal2 -11.76 [expr {$prow + 1.3}]
+hline metal2 -13.5 -12.24 [expr {$nrow - 1.3}] 0.4
+vline metal2 -13.5 [expr {$nrow - 1.3}] [expr {$prow + 1.3}] 0.4
+hline metal2 -13.5 -11.76 [expr {$prow + 1.3}] 0.4
+
+# PO to NIN and to the dump
+mirror_place sky130_fd_pr__pfet_01v8 -7.0 $prow w 0.42 l 0.15 nf 2 guard 0
+mirror_place sky130_fd_pr__nfet_01v8 -7.0 $nrow w 0.42 l 0.15 nf 2 guard 0
+mirror_pair -7.0 {-0.48 0 0.48} {nin po dump}
+rect metal1 -7.385 [expr {$prow - 1.0}] -7.095 [expr {$prow - 0.415}]
+rect metal1 -6.905 [expr {$prow + 0.415}] -6.615 [expr {$prow + 1.0}]
+rect metal1 -7.385 [expr {$nrow - 1.0}] -7.095 [expr {$nrow - 0.37}]
+rect metal1 -6.905 [expr {$nrow + 0.37}] -6.615 [expr {$nrow + 1.0}]
+
+# PO to INT
+mirror_place sky130_fd_pr__pfet_01v8 -3.0 [expr {$prow + 0.18}] w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+mirror_place sky130_fd_pr__nfet_01v8_lvt -3.0 [expr {$nrow - 0.155}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+mirror_pair -3.0 {-0.22 0.22} {int po}
+rect metal1 -3.145 [expr {$prow + 0.705}] -2.855 [expr {$prow + 1.3}]
+rect metal1 -3.145 [expr {$nrow - 1.3}] -2.855 [expr {$nrow - 0.66}]
+
+# range B switch: stripes of unequal pitch, each taken to its track alone
+mirror_place sky130_fd_pr__pfet_01v8 3.0 $prow w 2 l 0.5 nf 1 guard 0
+mirror_place sky130_fd_pr__nfet_01v8_lvt 3.0 [expr {$nrow - 0.155}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+mirror_stub 2.605 $prow [dict get $track po9]
+mirror_stub 3.395 $prow [dict get $track po]
+mirror_stub 2.78 $nrow [dict get $track po9]
+mirror_stub 3.22 $nrow [dict get $track po]
+
+# PMOS cascode bias: ib diode stack, vdd | ibm | ib
+mirror_place sky130_fd_pr__pfet_01v8 -50.0 $prow w 1 l 4 nf 2 guard 0
+rect metal1 -54.125 [expr {$prow + 0.705}] -45.595 [expr {$prow + 0.935}]
+rect metal1 -45.825 [expr {$prow + 0.44}] -45.595 [expr {$prow + 0.935}]
+vline metal1 -48.0 [expr {$prow + 0.8}] -15.5 0.3
+mirror_svia -54.29 $prow
+vline metal2 -54.29 $prow -17.0 0.26
+
+# NMOS cascode bias feed, vdd | vcnp | vcn
+mirror_place sky130_fd_pr__pfet_01v8 -37.5 $prow w 1 l 5 nf 2 guard 0
+rect metal1 -42.625 [expr {$prow + 0.705}] -32.375 [expr {$prow + 0.935}]
+vline metal1 -40.0 [expr {$prow + 0.8}] -15.5 0.3
+mirror_svia -42.79 $prow
+vline metal2 -42.79 $prow -17.0 0.26
+hline metal2 -56.0 -42.64 -17.0 0.4
+
+# vdd for the bias from the ring, down the left side
+via metal1 metal3 -56.01 -7.5
+vline metal3 -56.0 -7.5 -17.0 0.5
+via metal2 metal3 -56.0 -17.0
+
+
+# NMOS reversing mirror: 13 rows, each a series stack of four 2/17 fingers in its own ring.
+# The three inner stripes of a row are left unconnected, which makes the fingers the series
+# stack of the schematic. Neighbouring rings share their strips, so every finger is within
+# 2 um of a tap. Row 0 is XNOUT, row 1 XNIN1, the other rows from -5 to 5 the range B inputs,
+# rows -6 and 6 dummies.
+set stack_x 20.0
+set stack_y -52.5
+set pitch 3.57
+set cascode_x -20.5
+set ng_x -17.5
+set ngb_x -16.4
+proc mirror_nstripe {k} { return [expr {$::stack_x - 34.58 + 17.29 * $k}] }
+proc mirror_row {r} { return [expr {$::stack_y + $::pitch * $r}] }
+
+for {set r -6} {$r <= 6} {incr r} {
+    mirror_place sky130_fd_pr__nfet_01v8 $stack_x [mirror_row $r] w 2 l 17 nf 4 m 1 guard 1 viagr 100
+}
+for {set r -5} {$r <= 5} {incr r} {
+    mirror_place sky130_fd_pr__nfet_01v8 $cascode_x [mirror_row $r] w 2 l 1 nf 2 m 1 guard 1 viagl 100
+}
+set stack_top [expr {[mirror_row 6] + 1.87}]
+set stack_bottom [expr {[mirror_row -6] - 1.87}]
+set cascode_top [expr {[mirror_row 5] + 1.87}]
+set cascode_bottom [expr {[mirror_row -5] - 1.87}]
+rect metal1 [expr {$stack_x + 35.035}] $stack_bottom [expr {$stack_x + 35.265}] $stack_top
+rect metal1 [expr {$cascode_x - 1.975}] $cascode_bottom [expr {$cascode_x - 1.745}] $cascode_top
+
+# dummies: gates, stripes and ring in one piece
+foreach r {-6 6} {
+    rect metal1 [expr {[mirror_nstripe 0] - 0.115}] [expr {[mirror_row $r] - 1.39}] \
+        [expr {$stack_x + 35.265}] [expr {[mirror_row $r] + 1.39}]
+}
+
+for {set r -5} {$r <= 5} {incr r} {
+    set y [mirror_row $r]
+    set a [expr {$cascode_x - 1.29}]
+    set c [expr {$cascode_x + 1.29}]
+
+    # stack: gates strapped over the four fingers, source to the ring, drain to the cascode
+    set bus [expr {$r == 0 || $r == 1 ? $ng_x : $ngb_x}]
+    rect metal1 [expr {$bus - 0.2}] [expr {$y + 1.16}] [expr {[mirror_nstripe 4] - 0.165}] [expr {$y + 1.39}]
+    via metal1 metal2 $bus [expr {$y + 1.275}]
+    hline metal1 [mirror_nstripe 4] [expr {$stack_x + 35.15}] $y 0.3
+    hline metal1 $c [mirror_nstripe 0] $y 0.3
+
+    # cascode: a and c are the source, b the drain
+    via metal1 metal2 $a [expr {$y + 0.5}]
+    via metal1 metal2 $c [expr {$y + 0.5}]
+    hline metal2 $a $c [expr {$y + 0.5}] 0.3
+    if {$r == 0} {
+        via metal1 metal2 $cascode_x [expr {$y - 0.5}]
+    } else {
+        via metal1 metal3 $cascode_x [expr {$y - 0.5}]
+    }
+}
+
+# ng and ngb buses beside the stack, ng over its own two rows only
+vline metal2 $ng_x [expr {[mirror_row 0] + 1.0}] [expr {[mirror_row 1] + 1.6}] 0.4
+vline metal2 $ngb_x [expr {[mirror_row -5] + 1.0}] [expr {[mirror_row 5] + 1.6}] 0.4
+
+# NMOS cascode gates: one vertical line on each finger through every row
+set vcn_y -31.6
+foreach dx {-0.645 0.645} {
+    vline metal1 [expr {$cascode_x + $dx}] [expr {[mirror_row -5] - 1.39}] [expr {$vcn_y + 0.1}] 0.3
+}
+hline metal1 [expr {$cascode_x - 0.795}] [expr {$cascode_x + 0.795}] $vcn_y 0.3
+via metal1 metal2 [expr {$cascode_x - 0.645}] $vcn_y
+
+# nin from every input cascode, up to its track
+vline metal3 $cascode_x [expr {[mirror_row -5] - 0.75}] [dict get $track nin] 0.5
+
+# nout from the output cascode, left and up to its track
+hline metal2 $cascode_x -24.0 [expr {$stack_y - 0.5}] 0.4
+via metal2 metal3 -24.0 [expr {$stack_y - 0.5}]
+vline metal3 -24.0 [expr {$stack_y - 0.5}] [dict get $track nout] 0.5
+
+# vss: cascode rings to stack rings under the array
+set vss_y [expr {$stack_bottom - 1.0}]
+vline metal1 -22.36 $cascode_bottom $vss_y 0.23
+hline metal1 -22.475 [expr {$stack_x + 35.265}] $vss_y 0.5
+vline metal1 [expr {$stack_x + 35.15}] $vss_y $stack_bottom 0.23
+
+
+# NMOS cascode bias diode, vcn | vcnm | vss, in its own ring for the latch-up rule
+mirror_place sky130_fd_pr__nfet_01v8 -35.0 -29.5 w 0.42 l 10 nf 2 guard 1 viagr 100
+rect metal1 -45.405 -29.13 -34.835 -28.9
+rect metal1 -45.405 -29.3 -45.175 -28.9
+mirror_svia -45.29 -29.5
+mirror_svia -32.21 $prow
+vline metal2 -32.21 $prow -27.8 0.4
+hline metal2 -45.29 [expr {$cascode_x - 0.645}] -27.8 0.4
+vline metal2 -45.29 -27.8 -29.5 0.26
+vline metal2 [expr {$cascode_x - 0.645}] -27.8 $vcn_y 0.4
+hline metal1 -24.71 -24.14 -29.5 0.23
+mirror_svia -24.71 -29.5
+vline metal2 -24.71 -29.5 -33.5 0.26
+hline metal2 -24.71 -22.36 -33.5 0.4
+via metal1 metal2 -22.36 -33.5
+
+
+# Hold capacitor and the diode and ngb switches, left of the cascodes. ng leaves its bus
+# between rows 0 and 1 and reaches the capacitor on metal2 and metal4. The diode switch
+# controls end at their gate contacts and rb and rb_b leave to the right, so that no control
+# runs beside ng.
+set ng_y [expr {$stack_y + $pitch / 2.0}]
+set cap_x -31.5
+set cap_y [expr {$stack_y + 8.0}]
+mirror_place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 10 l 10
+hline metal2 $ng_x [expr {$cap_x - 1.0}] $ng_y 0.4
+vline metal2 [expr {$cap_x - 1.0}] $ng_y [expr {$stack_y + 1.0}] 0.4
+
+# The via to metal4 stays 1.3 um clear of the capacitor, so it sits below the ng wire.
+mirror_stack metal2 metal4 [expr {$cap_x - 1.0}] [expr {$stack_y + 1.0}] 0.5
+vline metal4 [expr {$cap_x - 1.0}] [expr {$stack_y + 1.0}] [expr {$cap_y - 4.5}] 0.5
+
+# bottom plate to the cascode rings
+hline metal4 [expr {$cap_x + 5.5}] -22.36 [expr {$cap_y - 2.0}] 0.5
+mirror_stack metal1 metal4 -22.36 [expr {$cap_y - 2.0}] 0.5
+
+# nin | ng | ngb: PMOS above (rev_hold, rb_b), NMOS below (rev_hold_b, rb)
+set switch_x -30.0
+set nswitch_y [expr {$stack_y - 1.5 * $pitch}]
+set pswitch_y [expr {$nswitch_y + 3.2}]
+mirror_place sky130_fd_pr__pfet_01v8 $switch_x $pswitch_y w 0.42 l 0.15 nf 2 guard 1 viagl 100
+mirror_place sky130_fd_pr__nfet_01v8 $switch_x $nswitch_y w 0.42 l 0.15 nf 2 guard 0
+foreach offset {-0.48 0 0.48} {
+    mirror_svia [expr {$switch_x + $offset}] $pswitch_y
+    mirror_svia [expr {$switch_x + $offset}] $nswitch_y
+    vline metal2 [expr {$switch_x + $offset}] $pswitch_y $nswitch_y 0.26
+}
+vline metal2 $switch_x $pswitch_y $ng_y 0.26
+rect metal1 [expr {$switch_x - 0.78}] [expr {$pswitch_y - 0.645}] [expr {$switch_x - 0.095}] [expr {$pswitch_y - 0.415}]
+rect metal1 [expr {$switch_x - 0.385}] [expr {$nswitch_y - 1.0}] [expr {$switch_x - 0.095}] [expr {$nswitch_y - 0.37}]
+
+# nin from the cascode bus
+set nin_y [expr {$nswitch_y - 2.3}]
+vline metal2 [expr {$switch_x - 0.48}] $nswitch_y $nin_y 0.26
+via metal2 metal3 [expr {$switch_x - 0.48}] $nin_y
+hline metal3 [expr {$switch_x - 0.48}] $cascode_x $nin_y 0.5
+
+# ngb from its bus, also to the range A pull-down
+hline metal2 $ngb_x [expr {$switch_x + 0.48}] $nswitch_y 0.3
+mirror_place sky130_fd_pr__nfet_01v8 [expr {$switch_x + 3.0}] [expr {$nswitch_y + 0.155}] \
+    w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+mirror_svia [expr {$switch_x + 2.78}] $nswitch_y
+vline metal1 [expr {$switch_x + 3.22}] $nswitch_y [expr {$nswitch_y - 1.5}] 0.23
+hline metal1 [expr {$switch_x + 3.22}] -22.36 [expr {$nswitch_y - 1.5}] 0.3
+
+# PMOS ring to vdd
+vline metal3 -56.0 -17.0 $pswitch_y 0.5
+hline metal3 -56.0 [expr {$switch_x - 1.05}] $pswitch_y 0.5
+via metal1 metal3 [expr {$switch_x - 1.05}] $pswitch_y
+
+# rb_b: PMOS gate, pull-down gate, range B switch PMOS gate (on metal5)
+set rb_b_y [expr {$pswitch_y + 0.53}]
+hline metal1 [expr {$switch_x + 0.24}] [expr {$switch_x + 3.0}] $rb_b_y 0.23
+vline metal1 [expr {$switch_x + 3.0}] $rb_b_y [expr {$nswitch_y + 0.5}] 0.3
+via metal1 metal3 [expr {$switch_x + 3.0}] $rb_b_y
+mirror_stack metal3 metal5 [expr {$switch_x + 3.0}] $rb_b_y 1.8
+hline metal5 [expr {$switch_x + 3.0}] 4.5 $rb_b_y 1.6
+vline metal5 4.5 $rb_b_y [expr {$prow + 1.32}] 1.6
+hline metal1 3.0 4.5 [expr {$prow + 1.32}] 0.23
+via metal1 metal3 4.5 [expr {$prow + 1.32}]
+mirror_stack metal3 metal5 4.5 [expr {$prow + 1.32}] 1.8
+
+# rb: NMOS gate and range B switch NMOS gate (on metal4)
+set rb_y [expr {$pswitch_y - 1.8}]
+hline metal1 [expr {$switch_x + 0.24}] [expr {$switch_x + 2.0}] [expr {$nswitch_y + 0.485}] 0.23
+vline metal1 [expr {$switch_x + 2.0}] [expr {$nswitch_y + 0.485}] $rb_y 0.23
+mirror_stack metal1 metal4 [expr {$switch_x + 2.0}] $rb_y 0.5
+hline metal4 [expr {$switch_x + 2.0}] 3.0 $rb_y 0.5
+vline metal4 3.0 $rb_y [expr {$nrow - 1.5}] 0.5
+vline metal1 3.0 [expr {$nrow - 0.8}] [expr {$nrow - 1.5}] 0.23
+mirror_stack metal1 metal4 3.0 [expr {$nrow - 1.5}] 0.5
+
+
+pin vdd metal1 -56.01 0 1
+pin vss metal1 [expr {$stack_x + 35.15}] $stack_y 2
+pin d metal1 0 10.25 3
+pin int metal3 -8.0 [dict get $track int] 4
+pin dump metal3 -9.0 [dict get $track dump] 5
+pin ib metal1 -47.0 -15.54 6
+pin rb metal1 3.0 [expr {$nrow - 0.775}] 7
+pin rb_b metal1 3.0 [expr {$prow + 1.32}] 8
+pin po_int metal1 -3.0 [expr {$nrow - 0.775}] 9
+pin po_int_b metal1 -3.0 [expr {$prow + 0.82}] 10
+pin po_nin metal1 -7.24 [expr {$nrow - 0.485}] 11
+pin po_nin_b metal1 -7.24 [expr {$prow - 0.53}] 12
+pin po_dump metal1 -6.76 [expr {$nrow + 0.485}] 13
+pin po_dump_b metal1 -6.76 [expr {$prow + 0.53}] 14
+pin rev_int metal2 -13.5 -22.0 15
+pin rev_int_b metal1 -12.0 -22.9 16
+pin rev_hold metal1 [expr {$switch_x - 0.6}] [expr {$pswitch_y - 0.53}] 17
+pin rev_hold_b metal1 [expr {$switch_x - 0.24}] [expr {$nswitch_y - 0.485}] 18
