@@ -47,10 +47,10 @@ layout:
 	rm -rf build/layout
 	mkdir -p build
 	$(MAGIC) layout/daesense_core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@for block in ota clamp mirror integrator comparator; do \
+	@for block in ota clamp mirror integrator comparator reference; do \
 	  test -f build/layout/daesense_$$block.gds || { cat build/layout.log; echo "make layout: no daesense_$$block" >&2; exit 1; }; \
 	done
-	@echo "make layout: build/layout holds the five core blocks"
+	@echo "make layout: build/layout holds the drawn blocks"
 
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py

@@ -137,3 +137,47 @@ ended 0.15 um apart, which nwell.2a refuses. An n-well bar now joins them.
 
 **Via beside a strap.** A vdd via on the power-down switch's ring came 0.13 um from the metal1
 strap that joins the source to the ring. The via moved 0.5 um along the ring.
+
+**Via pads on narrow wires.** In the OTA, vias at the minimum cut size on wires of the same width
+failed via.5a, m2.5 and via2.5, because the cut was enclosed by 0.055 um where 0.085 um is
+needed on two adjacent sides. The shared `via` proc now paints a landing pad 0.12 um larger than
+the cut on each metal.
+
+**Metal3 beside the compensation MIM.** The vcp trunk ran 0.3 um from the OTA's MIM and broke
+capm.11 (1.34 um to unrelated metal3) and capm.2b. The MIM moved 1.8 um further out.
+
+**Metal1 notch in the OTA.** The fill joining XPD's drain to its gate strap left a 0.05 um notch
+against the next gate contact. The fill was widened over it.
+
+**Input pair in another model bin.** The OTA's W=4 input devices, drawn as two W=2 fingers, fall
+into the kit's 2 to 3 um model bin, where a W=4 device sits in the 3 to 5 um bin. At 0.55 V of
+gate drive a W=4 device carries 29 pA and two W=2 devices 65 pA. The schematic now has two W=2
+units a side, as drawn, and the comparator's pair likewise two W=4 units a side.
+
+**Latch-up distance in the reversing mirror.** Drawn as one 13-row generator array in a single
+ring, the middle of the 17 um fingers sat more than 15 um from any tap, which LU.2 refuses.
+Every row now has its own ring, and neighbouring rings share a tap strip at a 3.57 um pitch. The
+cascode bias diode got its own ring for the same reason.
+
+**Guard-ring corners.** A generator ring with metal on two adjacent sides puts its corner
+contacts too close together (mcon.2, met1.1). The mirror's rings have metal on one side or on
+two opposite sides.
+
+**Small gate contacts.** The gate contact of a 0.15 um device is 0.067 um2, under met1.6's
+0.083 um2, so an unused contact or one that only carries a pin fails. Single-finger switches
+have their contact on one side only, and pin pads are lengthened.
+
+**Vias on close stripes.** The two stripes of a 0.15 um finger are 0.44 um apart, and 0.32 um via
+pads left 0.12 um of metal1 between them. The mirror's stripe vias are 0.26 um with landings
+long along the stripe, and its metal2 columns are 0.28 um wide so that via2 keeps its enclosure.
+
+**Via beside the hold capacitor.** The ng via stack to metal4 came within 0.5 um of the MIM
+(capm.11 asks for 1.34 um to unrelated metal3). It moved below the ng wire, 1.75 um from the
+capacitor.
+
+**Metal5 widths.** The rb_b crossing on metal5 needs 1.6 um width and 0.31 um enclosure of via4
+(met5.1, m5.3). Its via landings are 1.8 um and its bend corners overlap.
+
+**Shorted hold capacitor.** The MIM generator brings its bottom plate up to a metal4 strip along
+one side. A metal4 route to the top plate crossed that strip and shorted the plates, so LVS found
+no capacitor. ng now enters the top plate from below, clear of the strip.
