@@ -7,7 +7,7 @@ TEMP ?=
 
 OSDI := build/models/memristor.osdi
 
-.PHONY: all build models sim mismatch crossings test layout layout-png pex sweep signoff clean
+.PHONY: all build models sim mismatch crossings test layout extract layout-png pex sweep signoff clean
 
 all: build
 
@@ -30,7 +30,7 @@ mismatch: build
 crossings: build
 	$(PYTHON) scripts/crossings.py
 
-test: build
+test: build extract
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-test
 
@@ -51,6 +51,9 @@ layout:
 	  test -f build/layout/daesense_$$block.gds || { cat build/layout.log; echo "make layout: no daesense_$$block" >&2; exit 1; }; \
 	done
 	@echo "make layout: build/layout holds the drawn blocks"
+
+extract: layout
+	signoff extract signoff/daesense_core.toml
 
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py

@@ -5,7 +5,7 @@ import os
 
 import pya
 
-BLOCKS = ["ota", "clamp", "mirror", "integrator", "comparator"]
+BLOCKS = ["ota", "clamp", "reference", "comparator", "mirror", "integrator"]
 GAP = 20.0
 
 layout = pya.Layout()

@@ -28,11 +28,19 @@ def read_table(path):
     return rows
 
 
-def netlist(status):
-    for kind in ("extracted", "schematic", "model"):
-        if kind in status:
-            return kind
-    return "RTL" if status.startswith("met") or status.startswith("failed") else ""
+def netlist(row):
+    """What a row was simulated on. signoff calls a row met on the schematic when any block of
+    its bench is schematic; in these runs that is the undrawn bias and drivers beside the
+    extracted core."""
+    if row["Row"].startswith("Controller"):
+        return "RTL"
+    if "model" in row["Status"]:
+        return "model"
+    if "schematic" in row["Status"]:
+        return "extracted core, schematic bias and drivers"
+    if row["Status"].startswith(("met", "failed", "missed")):
+        return "extracted"
+    return ""
 
 
 def main():
@@ -48,7 +56,7 @@ def main():
            "| Row | Limit | Figure | Unit | Where | Netlist | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         out.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | "
-                   f"{netlist(row['Status'])} | {row['Status']} |")
+                   f"{netlist(row)} | {row['Status']} |")
     out += ["", END]
     readme = ROOT / "README.md"
     text = readme.read_text()

@@ -259,7 +259,8 @@ module daesense_ctrl_tb;
         frontend.cmp_delay = 20ns + uniform() * 380ns;
     endtask
 
-    task automatic reset_during(input logic [2:0] phase, input integer clocks_in);
+    // A 47 kOhm conversion run into a phase, stopped part-way through a clock
+    task automatic run_into(input logic [2:0] phase, input integer clocks_in, input real fraction);
         integer waited;
         frontend.rcell = 47.0e3;
         launch(1'b0, 1'b0);
@@ -269,10 +270,14 @@ module daesense_ctrl_tb;
             waited = waited + 1;
         end
         repeat (clocks_in) @(posedge clk);
-        #(PERIOD * 0.37);
+        #(PERIOD * fraction);
         checks = checks + 1;
         if (dut.phase !== phase)
-            miss($sformatf("reset test never reached %s", phase_name(phase)));
+            miss($sformatf("never reached %s", phase_name(phase)));
+    endtask
+
+    task automatic reset_during(input logic [2:0] phase, input integer clocks_in);
+        run_into(phase, clocks_in, 0.37);
         rst_n = 1'b0;
         #1;
         check_idle({"reset in ", phase_name(phase)});
@@ -309,16 +314,7 @@ module daesense_ctrl_tb;
 
     // Power-down in the middle of a phase with RST_N high, then a fresh conversion
     task automatic power_down_during(input logic [2:0] phase, input integer clocks_in);
-        integer waited;
-        frontend.rcell = 47.0e3;
-        launch(1'b0, 1'b0);
-        waited = 0;
-        while (dut.phase !== phase && waited < 700) begin
-            @(posedge clk);
-            waited = waited + 1;
-        end
-        repeat (clocks_in) @(posedge clk);
-        #(PERIOD * 0.3);
+        run_into(phase, clocks_in, 0.3);
         pd = 1'b1;
         #1;
         check_idle({"power-down in ", phase_name(phase)});

@@ -1,7 +1,8 @@
 """Every MOS geometry of the design passes the kit's BSIM4 parameter checks.
 
 The sign-off tool runs ngspice with the model checks off, where a geometry with a fatal
-parameter (a negative Pclm, say) still simulates, wrongly.
+parameter (a negative Pclm, say) still simulates, wrongly. The geometries are those of the
+schematics and of the drawn blocks' extracted netlists (make extract), whose fingers can differ.
 """
 
 import re
@@ -13,20 +14,32 @@ from daesense.spice import run_deck
 
 DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8\w*)\s+W=([\d.]+)\s+L=([\d.]+)",
                     re.IGNORECASE)
+EXTRACTED_DEVICE = re.compile(r"^X\S+(?:\s+\S+){4}\s+(sky130_fd_pr__[np]fet_01v8\w*)\s.*\bw=([\d.]+)\s+l=([\d.]+)")
+DRAWN = ["ota", "clamp", "mirror", "integrator", "comparator", "reference"]
+
+
+def netlists():
+    extracted = [ROOT / "build" / "extracted" / f"daesense_{block}.spice" for block in DRAWN]
+    missing = [path.name for path in extracted if not path.is_file()]
+    if missing:
+        pytest.fail(f"no extracted netlist {', '.join(missing)}; run make extract")
+    return sorted((ROOT / "spice").glob("*.sp")) + [ROOT / "benches/include/frontend.sp"] + extracted
 
 
 def geometries():
     found = set()
-    for path in sorted((ROOT / "spice").glob("*.sp")) + [ROOT / "benches/include/frontend.sp"]:
+    for path in netlists():
         for line in path.read_text().splitlines():
-            match = DEVICE.match(line)
+            match = DEVICE.match(line) or EXTRACTED_DEVICE.match(line)
             if match:
                 found.add((match.group(1), float(match.group(2)), float(match.group(3))))
     return sorted(found)
 
 
 def test_geometries_found():
-    assert len(geometries()) > 20
+    found = geometries()
+    assert len(found) > 20
+    assert ("sky130_fd_pr__pfet_01v8", 17.5, 0.7) in found
 
 
 @pytest.mark.parametrize("corner, temperature", [("ss", 0), ("ss", 70), ("ff", 0), ("ff", 70), ("tt", 27)])

@@ -45,6 +45,32 @@ while integrating, and into the reversing mirror, whose output sinks from the in
 de-integrating. The dump node is held at the trip voltage VT, so a node steered onto INT moves
 only by the integrated voltage.
 
+## Layout
+
+The core's blocks are drawn in Magic from the kit's device generators and wired by hand-placed
+straps (`layout/daesense_core.tcl`, one file a block, run by `make layout`). Each block is its own
+leaf cell with the schematic's ports, so every bench can take the blocks it needs, and the clamp
+loop can still be broken at the clamp gate between the OTA and the clamp. The assembly of the
+blocks (`spice/daesense_core.sp`) is still a netlist, with estimated wire loads on the nets
+between them. The reference resistor is drawn too, so that the core's loop bench runs on drawn
+cells alone.
+
+| Block | Area (um2) | Arrangement |
+|---|---|---|
+| ota | 2081 | input pair as four fingers A B B A in its own well tied to the tail; sinks, cascodes and loads as mirrored pairs; 0.98 pF compensation MIM beside the output |
+| clamp | 155 | one row on a shared VSS rail; BL and Rref each have a force strap and a sense strap that meet only at their pin, and s runs 1.6 um clear of the force bus |
+| mirror | 10198 | 26 PMOS units of four fingers in one common-centroid row round the always-on output unit, with a dummy unit at each end; 11 NMOS stacks in one common-centroid column round the output stack, with dummy rows; hold capacitor and its switches beside the column |
+| integrator | 12604 | twelve 29 um MIM units (20.4 pF) in one 4 x 3 array, INT on the top plates, bottom plates on VSS |
+| comparator | 1292 | input pair A B B A in its own well; tail, bias and second-stage sources as fingers of one diffusion |
+| reference | 55 | three 0.69 um xhigh_po segments in series in one guard ring |
+
+The areas are the figures of `signoff run signoff/daesense_core.toml`, which also finds no DRC
+error (KLayout's deck and Magic's full rules) and an LVS match in every block. The picture,
+from left to right ota, clamp, reference, comparator, mirror and integrator, is made by
+`make layout-png` (`scripts/layout_png.py`).
+
+![Drawn blocks](doc/layout.png)
+
 ## Results
 
 Every row of `signoff/daesense.toml` (the specification's locked limits, then the project's own
@@ -113,9 +139,10 @@ controller's d_cosim library and the drawn core from source, runs `make test`, r
 | `make sim RANGE=A R=47k` | one conversion at typical through `signoff sim ... convert`, printing the code, the ideal code, the error, the peak cell voltage, the supply current, the conversion time, OVER and ERR, and which blocks are extracted; verdicts are left to `signoff run` |
 | `make sim RANGE=B R=1.2M CORNER=ss TEMP=0` | the same at a named corner (tt, ss, ff) and temperature (0 to 70 C) |
 | `make mismatch RANGE=A` | the path gain ratio over 30 fixed mismatch seeds at typical |
-| `make test` | the Python tests (pytest) and the controller's benches |
+| `make test` | the Python tests (pytest, after `make extract`) and the controller's benches |
 | `make build` | the cell model (`build/models/memristor.osdi`) and the d_cosim library |
 | `make layout` | the five drawn core blocks from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/` |
+| `make extract` | the extracted netlists of the drawn blocks in `build/extracted/`, through `signoff extract` (LVS included), for the device-geometry test |
 | `make layout-png` | `doc/layout.png` from that GDS, through KLayout |
 | `make pex` | convert at the six code-error resistances and the clamp loop at 20 kOhm and 2 MOhm, at typical, with the drawn blocks extracted |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives beyond the sign-off corners, outside CI; writes `doc/crossings.md` |
