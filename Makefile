@@ -42,17 +42,24 @@ signoff: build
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+DRAWN := ota clamp mirror integrator comparator reference
+LAYOUT := $(DRAWN:%=build/layout/daesense_%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/daesense_%.spice)
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/*.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set" >&2; exit 1; }
 	rm -rf build/layout
 	mkdir -p build
 	$(MAGIC) layout/daesense_core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@for block in ota clamp mirror integrator comparator reference; do \
-	  test -f build/layout/daesense_$$block.gds || { cat build/layout.log; echo "make layout: no daesense_$$block" >&2; exit 1; }; \
+	@for file in $(LAYOUT); do \
+	  test -f $$file || { cat build/layout.log; echo "make layout: $$file was not written" >&2; exit 1; }; \
 	done
-	@echo "make layout: build/layout holds the drawn blocks"
 
-extract: layout
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUT) $(DRAWN:%=spice/daesense_%.sp)
 	signoff extract signoff/daesense_core.toml
 
 layout-png: layout

@@ -84,9 +84,10 @@ is listed in ``signoff/pending`` with its figure.
      - No row holds the extracted core to the code-error limit. The drawn core's configuration
        judges phase margin only, so a layout that reads 17 at 2 MOhm (ideal 19.2) would pass.
      - serious
-     - The core's configuration will run convert with the extracted core in the whole circuit,
-       at the six resistances and every corner, with the same limit.
-     - Open: not built yet, listed in signoff/pending as core_code_error_extracted.
+     - signoff/daesense.toml simulates the drawn blocks from their extracted layouts, so convert
+       runs with the extracted core in the whole circuit, at the six resistances and every
+       corner, with the same limit.
+     - Rows code_error_a, code_error_b, conversion_corners, peak_cell_a and peak_cell_b (extracted core, schematic bias and drivers), and core_phase_margin in signoff/daesense_core.toml.
    * - 12
      - A 20 kOhm cell read in range B at 1.62 V and 70 C saturates a 15 pF integrator at VDD.
        De-integration from there reaches the trip in 239 clocks, so the code looks valid with

@@ -74,10 +74,15 @@ from left to right ota, clamp, reference, comparator, mirror and integrator, is 
 ## Results
 
 Every row of `signoff/daesense.toml` (the specification's locked limits, then the project's own
-rows for cases of the design review), as judged by `signoff run`. The figure is the one nearest
-its limit over the row's corners and resistances. A code error is counted beyond one LSB, so a
-negative figure is a code within one LSB of the ideal. Rows that are not built yet stand in
-`signoff/pending` with their reasons.
+rows for cases of the design review) and of `signoff/daesense_core.toml` (the drawn core's loop),
+as judged by `signoff run`. The figure is the one nearest its limit over the row's corners and
+resistances. A code error is counted beyond one LSB, so a negative figure is a code within one
+LSB of the ideal. Rows that are not built yet stand in `signoff/pending` with their reasons.
+
+The drawn blocks (ota, clamp, mirror, integrator, comparator and reference) are simulated from
+their extracted layouts in every row. signoff calls a row "met on the schematic" when any block
+of its bench is still a schematic, which for the whole front end is the bias and the drivers
+(never drawn), so the Netlist column says which part is which.
 
 <!-- results begin: written by scripts/results_table.py -->
 

@@ -181,3 +181,13 @@ capacitor.
 **Shorted hold capacitor.** The MIM generator brings its bottom plate up to a metal4 strip along
 one side. A metal4 route to the top plate crossed that strip and shorted the plates, so LVS found
 no capacitor. ng now enters the top plate from below, clear of the strip.
+
+**Loop row on an undrawn block.** The first whole run of signoff/daesense_core.toml failed
+core_phase_margin although the margin was met, because signoff judges that row on drawn cells
+only and the loop bench hangs the undrawn reference resistor on rf. The reference is now drawn
+too, as three xhigh_po segments in one guard ring.
+
+**A layout rebuilt under running benches.** `make pex` rebuilt build/layout while a crossings run
+was extracting from it, and four of its groups failed on a missing cell. The layout is now a
+file target that Magic rebuilds only when a layout script changes, and the failed groups were
+run again.
