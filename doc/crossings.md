@@ -23,10 +23,11 @@ reference) from their extracted layouts, with the bias and the drivers as schema
 what signoff's "met on the schematic" refers to. Every row is met at every crossing. The
 300-sample 3 sigma of the path gain error is 2.38% in range A and 1.54% in range B, beside
 2.62% and 1.63% from the 30 samples of the sign-off run. An earlier run of the same groups with
-every block as schematic (commit 3e03930, without the 300-sample runs) met every row as well, its
-worst figures being 66.2 degrees of phase margin (ss_low_passives, 2 MOhm), a code error of
--0.12% beyond 1 LSB (ss_cold_high_supply, range B, 200 kOhm), a peak cell voltage of 56.3 mV
-(ff_high_passives, 2 MOhm) and 0.34 nA in power-down (ff_high_passives).
+every block as schematic, made before any block was drawn and without the 300-sample runs, met
+every row as well. Its worst figures were 66.2 degrees of phase margin (ss_low_passives,
+2 MOhm), a code error of -0.12% beyond 1 LSB (ss_cold_high_supply, range B, 200 kOhm), a peak
+cell voltage of 56.3 mV (ff_high_passives, 2 MOhm) and 0.34 nA in power-down
+(ff_high_passives).
 
 <!-- crossings begin: written by scripts/crossings.py -->
 
