@@ -17,23 +17,25 @@ XNBN1 vcn vcn vcnm vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 
 XNBN2 vcnm vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS input, 16 units. W/L = 100 limits the fall of gm/Id to 27% from 1.6 to 160 nA a unit,
-* and 49 um2 holds the level dependence of the ratio to 0.8% (3 sigma) in range A.
-XPIN1 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN2 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN3 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN4 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN5 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN6 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN7 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN8 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN9 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN10 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN11 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN12 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN13 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN14 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN15 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPIN16 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* and 49 um2 holds the level dependence of the ratio to 0.8% (3 sigma) in range A. Every unit
+* is four fingers, as drawn: with nf=4 the model takes the bin of a 17.5 um finger, which
+* carries 7% more current than one 70 um device would.
+XPIN1 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN2 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN3 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN4 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN5 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN6 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN7 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN8 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN9 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN10 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN11 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN12 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN13 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN14 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN15 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPIN16 sin d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
 
 * PMOS input cascodes, small to keep the output nodes light
 XPCIN1 d ib sin vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -54,19 +56,19 @@ XPCIN15 d ib sin vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=1
 XPCIN16 d ib sin vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS output unit, always on
-XPOUT1 so1 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XPOUT1 so1 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
 XPCOUT1 po ib so1 vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS output, nine range B units
-XPOUT2 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT3 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT4 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT5 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT6 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT7 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT8 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT9 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XPOUT10 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XPOUT2 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT3 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT4 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT5 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT6 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT7 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT8 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT9 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+XPOUT10 so9 d vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.7 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
 XPCOUT2 po9 ib so9 vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPCOUT3 po9 ib so9 vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPCOUT4 po9 ib so9 vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -152,7 +152,9 @@ against the next gate contact. The fill was widened over it.
 **Input pair in another model bin.** The OTA's W=4 input devices, drawn as two W=2 fingers, fall
 into the kit's 2 to 3 um model bin, where a W=4 device sits in the 3 to 5 um bin. At 0.55 V of
 gate drive a W=4 device carries 29 pA and two W=2 devices 65 pA. The schematic now has two W=2
-units a side, as drawn, and the comparator's pair likewise two W=4 units a side.
+units a side, as drawn, and the comparator's pair likewise two W=4 units a side. The range
+mirror's W=70 PMOS units, drawn as four 17.5 um fingers, carry 7% more current in that bin than
+as one 70 um device, so their schematic units are W=70 with nf=4.
 
 **Latch-up distance in the reversing mirror.** Drawn as one 13-row generator array in a single
 ring, the middle of the 17 um fingers sat more than 15 um from any tap, which LU.2 refuses.
