@@ -111,14 +111,19 @@ def drawn_blocks():
     return drawn
 
 
+def netlist(drawn):
+    if not drawn:
+        return "schematic"
+    return f"extracted {', '.join(cell.removeprefix('daesense_') for cell in drawn)}, the rest schematic"
+
+
 def describe(figures, drawn):
     lines = []
     for label, name, form, *scale in SIM_FIGURES:
         if name not in figures:
             raise UsageError(f"convert printed no {name}")
         lines.append(f"{label:<22}{form.format(figures[name] * (scale[0] if scale else 1))}")
-    blocks = ", ".join(cell.removeprefix("daesense_") for cell in drawn)
-    lines.append(f"{'netlist':<22}" + (f"extracted {blocks}, the rest schematic" if drawn else "schematic"))
+    lines.append(f"{'netlist':<22}{netlist(drawn)}")
     return lines
 
 
@@ -135,7 +140,7 @@ def pex():
     if not drawn:
         print("error: signoff/daesense.toml gives no block a layout", file=sys.stderr)
         return 1
-    print(f"netlist: extracted {', '.join(cell.removeprefix('daesense_') for cell in drawn)}, the rest schematic")
+    print(f"netlist: {netlist(drawn)}")
     status = 0
     for index, (bench, values) in enumerate(PEX_RUNS):
         command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "3",
@@ -175,6 +180,8 @@ def main(argv=None):
     if command is None:
         return pex()
     print(" ".join(command), flush=True)
+    if arguments.command == "sim":
+        print("one conversion on one core, about a minute", flush=True)
     output = []
     with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True) as process:
