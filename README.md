@@ -86,21 +86,21 @@ of its bench is still a schematic, which for the whole front end is the bias and
 
 <!-- results begin: written by scripts/results_table.py -->
 
-Run: signoff run signoff/daesense.toml of commit e64c712 on 2026-12-23, every analog block as schematic transistors, the controller as RTL in d_cosim.
+Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.toml of commit 1210abd on 2026-12-24, the drawn blocks from their extracted layouts, the bias and drivers as schematic transistors, the controller as RTL in d_cosim.
 
 | Row | Limit | Figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Code error, one conversion, range A, 47 kOhm, typical | at most 3 | -0.84473 | % of reading beyond 1 LSB | tt range_b=0 rcell=47k | schematic | met on the schematic |
-| Code error, one conversion, range B, 1.2 MOhm, every corner | at most 3 | -2.143 | % of reading beyond 1 LSB | ss range_b=1 rcell=1.2meg | schematic | met on the schematic |
-| Code error, range A, 20k 63k 200k, beyond 1 LSB | at most 3 | -0.1222 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | schematic | met on the schematic |
-| Code error, range B, 200k 630k 2M, beyond 1 LSB | at most 3 | -0.1222 | % of reading beyond 1 LSB | ss range_b=1 rcell=200k | schematic | met on the schematic |
-| Cell path against reference path gain error, range A, mismatch | at least -4, at most 4 | -2.1855 | % | tt range_b=0, 3sigma of 30 samples | schematic | met on the schematic |
-| Cell path against reference path gain error, range B, mismatch | at least -4, at most 4 | 1.7533 | % | tt range_b=1, 3sigma of 30 samples | schematic | met on the schematic |
-| Peak cell voltage magnitude over a conversion, range A | at most 0.12 | 0.055918 | V | ff range_b=0 rcell=200k | schematic | met on the schematic |
-| Peak cell voltage magnitude over a conversion, range B | at most 0.12 | 0.056028 | V | ff range_b=1 rcell=2meg | schematic | met on the schematic |
-| Clamp loop phase margin, 20 kOhm and 2 MOhm cell loads | at least 55 | 67.672 | deg | ff rcell=2meg | schematic | met on the schematic |
-| Mean supply current over a conversion, range A, 20 kOhm | at most 12 | 3.3036 | uA | tt range_b=0 rcell=20k | schematic | met on the schematic |
-| Supply current in power-down, fast corner, 70 C | at most 100 | 0.34135 | nA | ff | schematic | met on the schematic |
+| Code error, one conversion, range A, 47 kOhm, typical | at most 3 | -0.84445 | % of reading beyond 1 LSB | tt range_b=0 rcell=47k | extracted core, schematic bias and drivers | met on the schematic |
+| Code error, one conversion, range B, 1.2 MOhm, every corner | at most 3 | -2.1427 | % of reading beyond 1 LSB | ss range_b=1 rcell=1.2meg | extracted core, schematic bias and drivers | met on the schematic |
+| Code error, range A, 20k 63k 200k, beyond 1 LSB | at most 3 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic |
+| Code error, range B, 200k 630k 2M, beyond 1 LSB | at most 3 | -0.015057 | % of reading beyond 1 LSB | tt range_b=1 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Cell path against reference path gain error, range A, mismatch | at least -4, at most 4 | 2.6237 | % | tt range_b=0, 3sigma of 30 samples | extracted | met |
+| Cell path against reference path gain error, range B, mismatch | at least -4, at most 4 | 1.6343 | % | tt range_b=1, 3sigma of 30 samples | extracted | met |
+| Peak cell voltage magnitude over a conversion, range A | at most 0.12 | 0.056105 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude over a conversion, range B | at most 0.12 | 0.056219 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
+| Clamp loop phase margin, 20 kOhm and 2 MOhm cell loads | at least 55 | 69.188 | deg | ff rcell=2meg | extracted | met |
+| Mean supply current over a conversion, range A, 20 kOhm | at most 12 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic |
+| Supply current in power-down, fast corner, 70 C | at most 100 | 0.33795 | nA | ff | extracted core, schematic bias and drivers | met on the schematic |
 | Code noise sigma at 2 MOhm, model, estimate from .noise | at most 0.5 |  | LSB |  |  | not measured |
 | Model against transistors, five resistances per range, worst code difference | at most 2 |  | LSB |  |  | not measured |
 | Controller self-checking bench around the front-end model, failed checks | at most 0 | 0 |  | tt | RTL | met |
@@ -108,14 +108,17 @@ Run: signoff run signoff/daesense.toml of commit e64c712 on 2026-12-23, every an
 | Controller setup slack, slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  | not measured |
 | Controller hold slack, slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  | not measured |
 | Controller routing and antenna violations after the stock flow | at most 0 |  |  |  |  | not measured |
-| code_error_a_stretch | at most 1.5 | -0.1222 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | schematic | met on the schematic (stretch) |
-| code_error_b_stretch | at most 1.5 | -0.1222 | % of reading beyond 1 LSB | ss range_b=1 rcell=200k | schematic | met on the schematic (stretch) |
-| supply_current_stretch | at most 6 | 3.3036 | uA | tt range_b=0 rcell=20k | schematic | met on the schematic (stretch) |
-| A 20 kOhm cell read in range B at 1.62 V and 70 C ends with OVER set | at least 1 | 1 |  | tt range_b=1 rcell=20k temp=70 vdd=1.62 | schematic | met on the schematic |
-| An open cell (1 GOhm) in range B reads code 0 | at most 0 | 0 |  | tt range_b=1 rcell=1000meg | schematic | met on the schematic |
-| Code error of a 150 kOhm read in range A directly after its over-range read in range B | at most 3 | -1.4634 | % of reading beyond 1 LSB | ss | schematic | met on the schematic |
-| Peak cell voltage magnitude from power-up to the end of a conversion, range A | at most 0.12 | 0.055918 | V | ff range_b=0 rcell=200k | schematic | met on the schematic |
-| Peak cell voltage magnitude from power-up to the end of a conversion, range B | at most 0.12 | 0.056028 | V | ff range_b=1 rcell=2meg | schematic | met on the schematic |
+| code_error_a_stretch | at most 1.5 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
+| code_error_b_stretch | at most 1.5 | -0.015057 | % of reading beyond 1 LSB | tt range_b=1 rcell=200k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
+| supply_current_stretch | at most 6 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
+| A 20 kOhm cell read in range B at 1.62 V and 70 C ends with OVER set | at least 1 | 1 |  | tt range_b=1 rcell=20k temp=70 vdd=1.62 | extracted core, schematic bias and drivers | met on the schematic |
+| An open cell (1 GOhm) in range B reads code 0 | at most 0 | 0 |  | tt range_b=1 rcell=1000meg | extracted core, schematic bias and drivers | met on the schematic |
+| Code error of a 150 kOhm read in range A directly after its over-range read in range B | at most 3 | -1.4632 | % of reading beyond 1 LSB | ss rcell=150k | extracted core, schematic bias and drivers | met on the schematic |
+| Code error of a 47 kOhm read after 2 us of power-down in INTEGRATE with RST_N high | at most 3 | -0.82725 | % of reading beyond 1 LSB | ff pd_pulse=175.3 range_b=0 rcell=47k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude from a 10 us supply ramp to 1.98 V to the end of a conversion, range B, 2 MOhm | at most 0.12 | 0.056219 | V | ff range_b=1 rcell=2meg supply_ramp=1 vdd=1.98 | extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range A | at most 0.12 | 0.056105 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range B | at most 0.12 | 0.056219 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
+| Clamp loop phase margin of the drawn core, 20 kOhm and 2 MOhm cell loads | at least 55 | 69.188 | deg | ff rcell=2meg | extracted | met |
 
 <!-- results end -->
 
@@ -236,7 +239,9 @@ equations (2-27) to (2-31).
 ## Run times
 
 These are benchmarks of single runs on this machine (8 cores), not timed tests. One conversion
-transient (`make sim RANGE=A R=47k`, tt, schematic, one single-threaded ngspice run that stops
-after DONE) takes about 32 s of wall time. The whole `signoff run signoff/daesense.toml` above took
-3 min 5 s, with its 28 conversions and 3 back-to-back pairs as parallel single-threaded runs. A whole CI run in a fresh
-clone (`bash .ci/run`) took 223 s (3 min 43 s).
+transient (`make sim RANGE=A R=47k`, tt, one single-threaded ngspice run that stops after DONE)
+takes about 35 s of wall time. The whole `signoff run signoff/daesense.toml` above, with its 34
+conversions and 3 back-to-back pairs as parallel single-threaded runs on the extracted core,
+took about 4 min 40 s, and `signoff run signoff/daesense_core.toml`, with its two planted
+faults, about 20 s (5 min 3 s for both). `make pex` took 2 min 4 s and `make crossings` about
+20 minutes on 4 cores. The time of a whole CI run in a fresh clone is printed on its last line.
