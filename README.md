@@ -244,4 +244,5 @@ takes about 35 s of wall time. The whole `signoff run signoff/daesense.toml` abo
 conversions and 3 back-to-back pairs as parallel single-threaded runs on the extracted core,
 took about 4 min 40 s, and `signoff run signoff/daesense_core.toml`, with its two planted
 faults, about 20 s (5 min 3 s for both). `make pex` took 2 min 4 s and `make crossings` about
-20 minutes on 4 cores. The time of a whole CI run in a fresh clone is printed on its last line.
+20 minutes on 4 cores. A whole CI run in a fresh clone (`bash .ci/run`, commit a7d50e7) took
+355 s, and prints its time on its last line.
