@@ -79,6 +79,16 @@ SIM_FIGURES = [
 ]
 
 
+def bench_lines(output, bench):
+    """signoff sim's figure lines of a bench, as (corner, values, figures text) for each run."""
+    found = []
+    for line in output.splitlines():
+        match = re.match(rf"^{bench} (\S+)((?: \w+=\S+)*): (.*)$", line)
+        if match:
+            found.append((match.group(1), match.group(2).split(), match.group(3)))
+    return found
+
+
 def bench_figures(output, bench, values):
     """Figures of the bench line whose parameters are exactly the ones asked for.
 
@@ -86,14 +96,9 @@ def bench_figures(output, bench, values):
     a verdict for every row; make sim shows neither.
     """
     wanted = sorted(values)
-    for line in output.splitlines():
-        match = re.match(rf"^{bench} (\S+)((?: \w+=\S+)*): (.*)$", line)
-        if not match:
-            continue
-        given = sorted(re.sub(r"\.0$", "", word) for word in match.group(2).split())
-        if given != wanted:
-            continue
-        return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", match.group(3))}
+    for _, given, figures in bench_lines(output, bench):
+        if sorted(re.sub(r"\.0$", "", word) for word in given) == wanted:
+            return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", figures)}
     raise UsageError(f"{bench} printed no figures for {' '.join(wanted)}")
 
 
@@ -147,7 +152,8 @@ def pex():
                    "--out", f"build/pex/{index}"] + values
         print(" ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        lines = [line for line in result.stdout.splitlines() if re.match(rf"^{bench} tt\b", line)]
+        lines = [f"{bench} {corner} {' '.join(values)}: {figures}"
+                 for corner, values, figures in bench_lines(result.stdout, bench) if corner == "tt"]
         if result.returncode != 0 or not lines:
             sys.stdout.write(result.stdout + result.stderr)
             print(f"error: {bench} printed no figures", file=sys.stderr)

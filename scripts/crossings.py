@@ -13,6 +13,9 @@ from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from daesense.cli import bench_lines  # noqa: E402
 CONFIG = "benches/crossings.toml"
 CROSSINGS = "ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives"
 DOCUMENT = ROOT / "doc" / "crossings.md"
@@ -77,14 +80,14 @@ def read(group):
     log = log_path(group)
     if not log.is_file():
         raise RuntimeError(f"{name}: no log at {log}; run make crossings")
+    text = log.read_text()
     figures, verdicts = [], []
-    for line in log.read_text().splitlines():
-        match = re.match(rf"^{bench} (\S+)((?: \w+=\S+)*): (.*)$", line)
-        if match:
-            values = dict(re.findall(r"(\w+)=([^,]+)", match.group(3)))
-            shown = ", ".join(f"{key} {values[key]}" for key in SHOWN[bench] if key in values)
-            if not samples:
-                figures.append((match.group(1), bench, match.group(2).strip(), shown))
+    if not samples:
+        for corner, values, found in bench_lines(text, bench):
+            given = dict(re.findall(r"(\w+)=([^,]+)", found))
+            shown = ", ".join(f"{key} {given[key]}" for key in SHOWN[bench] if key in given)
+            figures.append((corner, bench, " ".join(values), shown))
+    for line in text.splitlines():
         match = ROW_LINE.match(line)
         if match and match.group(1) in rows:
             verdicts.append((match.group(4), match.group(1), match.group(2), match.group(3),

@@ -32,7 +32,7 @@ def netlist(row):
     """What a row was simulated on. signoff calls a row met on the schematic when any block of
     its bench is schematic; in these runs that is the undrawn bias and drivers beside the
     extracted core."""
-    if not row["Figure" if "Figure" in row else "Worst"]:
+    if not row["Worst"]:
         return ""
     if row["Row"].startswith("Controller"):
         return "RTL"
