@@ -34,7 +34,7 @@ def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06):
 
 def write_raw(path, vectors, binary=True):
     names = list(vectors)
-    points = len(vectors["time"])
+    points = len(next(iter(vectors.values())))
     header = ["Title: synthetic convert", "Date: none", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     for index, name in enumerate(names):
@@ -66,3 +66,10 @@ def back_to_back(first, first_over, second, rref=60e3):
         level = np.where(after_second & bool((second >> bit) & 1), VDD, level)
         vectors[f"v(code{bit})"] = level
     return vectors
+
+
+def noise_spectrum(path, frequency, root_density, name="onoise_spectrum", extra=None):
+    """A .noise spectral density plot as ngspice writes it, in unit per root hertz."""
+    vectors = {"frequency": np.asarray(frequency, dtype=float), name: np.asarray(root_density, dtype=float)}
+    vectors.update(extra or {})
+    write_raw(path, vectors)
