@@ -1,0 +1,93 @@
+#!/usr/bin/env bash
+# Controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/logic_flow}
+cores=${NUM_CORES:-$(nproc)}
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+slow_lib=$libs/sky130_fd_sc_hd__ss_100C_1v60.lib
+fast_lib=$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib
+for file in "$slow_lib" "$fast_lib"; do
+    test -f "$file" || { echo "logic_flow: $file is missing" >&2; exit 1; }
+done
+
+mkdir -p "$work"
+cd "$work"
+
+# Flow configuration
+# The slow corner is the kit's 1.60 V at 100 C and the fast one 1.95 V at -40 C, the
+# nearest Liberty views outside the supply and temperature ranges.
+cat > config.mk <<EOF
+export DESIGN_NAME = daesense_ctrl
+export DESIGN_NICKNAME = daesense_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $root/rtl/daesense_reset_sync.sv $root/rtl/daesense_ctrl.sv
+export SDC_FILE = $root/rtl/daesense_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $slow_lib
+export FAST_LIB_FILES = $fast_lib
+export HOLD_SLACK_MARGIN = 0.2
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+export OR_SEED = 1
+export NUM_CORES = $cores
+EOF
+
+# Stock flow
+flow() {
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$work/config.mk" WORK_HOME="$work" "$@"
+}
+
+start=$(date +%s)
+for step in synth floorplan place cts route finish; do
+    echo "logic_flow: $step" >&2
+    flow "$step" > "$work/make_$step.log" 2>&1 || {
+        tail -n 40 "$work/make_$step.log" >&2
+        echo "logic_flow: the flow stopped in $step" >&2
+        exit 1
+    }
+done
+echo "logic_flow: flow took $(( $(date +%s) - start )) s" >&2
+
+# Timing and violations of the routed block
+results=$work/results/sky130hd/daesense_ctrl/base
+for file in "$results/6_final.odb" "$results/6_final.spef"; do
+    test -f "$file" || { echo "logic_flow: $file was not written" >&2; exit 1; }
+done
+
+RESULTS="$results" SDC="$root/rtl/daesense_ctrl.sdc" SLOW_LIB="$slow_lib" FAST_LIB="$fast_lib" \
+    openroad -no_init -exit "$root/scripts/logic_timing.tcl" > "$work/timing.log" 2>&1 || {
+    tail -n 40 "$work/timing.log" >&2
+    echo "logic_flow: the timing run failed" >&2
+    exit 1
+}
+
+# Figures
+figure() {
+    local line
+    line=$(grep -E "^$1 = -?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?\$" "$work/timing.log" | tail -n 1)
+    if [ -z "$line" ]; then
+        echo "logic_flow: no $1 in $work/timing.log" >&2
+        exit 1
+    fi
+    echo "$line"
+}
+
+setup=$(figure setup_slack_ns)
+hold=$(figure hold_slack_ns)
+route=$(figure route_drc_violations)
+antenna=$(figure antenna_violations)
+echo "logic_flow: ${route##* } routing DRC and ${antenna##* } antenna violations" >&2
+
+echo "$setup"
+echo "$hold"
+echo "violations = $(( ${route##* } + ${antenna##* } ))"
