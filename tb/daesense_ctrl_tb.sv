@@ -4,7 +4,9 @@
 
 module daesense_ctrl_tb;
 
-    localparam realtime PERIOD = 1000ns;
+    `include "frontend_params.svh"
+
+    localparam realtime PERIOD = FRONTEND_CLOCK_SECONDS * 1s;
 
     // Phase encoding of daesense_ctrl
     localparam logic [2:0] IDLE        = 3'd0;
@@ -402,7 +404,7 @@ module daesense_ctrl_tb;
             convert(rcell, 1'b1, "spread B");
         end
         frontend.offset    = 0.0;
-        frontend.cmp_delay = 150ns;
+        frontend.cmp_delay = FRONTEND_COMPARATOR_DELAY_SECONDS * 1s;
 
         // Over-range conversion followed directly by an in-range one
         convert(150.0e3, 1'b1, "over-range B");
@@ -428,7 +430,7 @@ module daesense_ctrl_tb;
         convert(47.0e3, 1'b1, "after park without trip");
         frontend.vprecharge = 0.35;
         convert_error("precharge below the trip");
-        frontend.vprecharge = 0.47;
+        frontend.vprecharge = FRONTEND_PRECHARGE_VOLTS;
         convert(47.0e3, 1'b0, "after low precharge");
 
         // Start is ignored while a conversion runs

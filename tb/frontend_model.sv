@@ -16,15 +16,17 @@ module frontend_model (
     output logic cmp
 );
 
+    `include "frontend_params.svh"
+
     // Front-end values, set by the testbench between conversions
     real      rcell      = 47.0e3;
-    real      rref       = 60.0e3;
-    real      vread      = 0.05;
-    real      cint       = 15.0e-12;
-    real      vtrip      = 0.40;
-    real      vprecharge = 0.47;
+    real      rref       = FRONTEND_RREF_OHMS;
+    real      vread      = FRONTEND_READ_VOLTS;
+    real      cint       = FRONTEND_INTEGRATOR_FARADS;
+    real      vtrip      = FRONTEND_TRIP_VOLTS;
+    real      vprecharge = FRONTEND_PRECHARGE_VOLTS;
     real      offset     = 0.0;
-    realtime  cmp_delay  = 150ns;
+    realtime  cmp_delay  = FRONTEND_COMPARATOR_DELAY_SECONDS * 1s;
     bit       open_cell  = 1'b0;
     bit       stuck_low  = 1'b0;
     bit       stuck_high = 1'b0;

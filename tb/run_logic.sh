@@ -13,8 +13,11 @@ work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
 cd "$root"
 
+python3 scripts/frontend_params.py "$work/frontend_params.svh" || exit 1
+
 # shellcheck disable=SC2086
-iverilog -g2012 -Wall -Wno-timescale -o "$work/$top.vvp" rtl/daesense_reset_sync.sv rtl/daesense_ctrl.sv $sources || exit 1
+iverilog -g2012 -Wall -Wno-timescale -I "$work" -o "$work/$top.vvp" \
+    rtl/daesense_reset_sync.sv rtl/daesense_ctrl.sv $sources || exit 1
 
 vvp -n "$work/$top.vvp" > "$work/$top.log" 2>&1
 status=$?
