@@ -16,8 +16,12 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(deck: str, folder: Path, osdi=(OSDI,), timeout=600, init=(), check=True) -> str:
-    """Run one batch deck in its own folder and return its log."""
+def run_deck(deck: str, folder: Path, osdi=(OSDI,), timeout=600, init=(), check=True, tolerate=()) -> str:
+    """Run one batch deck in its own folder and return its log.
+
+    tolerate holds patterns of error lines that do not fail the run by themselves; the caller
+    must then check the results it reads.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for library in osdi:
@@ -31,7 +35,9 @@ def run_deck(deck: str, folder: Path, osdi=(OSDI,), timeout=600, init=(), check=
                             capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    if check and (result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE)):
+    errors = [line for line in re.findall(r"^\s*Error.*$", log, re.MULTILINE)
+              if not any(re.search(pattern, line) for pattern in tolerate)]
+    if check and (result.returncode != 0 or errors):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     return log
 
