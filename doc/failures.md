@@ -193,3 +193,31 @@ too, as three xhigh_po segments in one guard ring.
 was extracting from it, and four of its groups failed on a missing cell. The layout is now a
 file target that Magic rebuilds only when a layout script changes, and the failed groups were
 run again.
+
+## Model
+
+These come from the parameter bench's own runs (daesense/parameters.py) at tt, ss and ff on the
+extracted blocks.
+
+**PARK stopped before the trip.** The first sequence run placed the end of PARK five clocks after
+INT was due to reach VT. The comparator's falling trip sits about 10 mV below VT at tt (20 mV at
+ff) and CMP falls about a microsecond after the crossing, so the reversing output was switched off
+first and the PARK delay could not be measured. PARK now runs five clocks past the point where INT
+would be 30 mV below VT at 80% of the design slope, which covers the slow corner's larger
+capacitance.
+
+**Slow ramps that missed the rising trip.** At ff the sequence run's DEINT left INT 130 mV below
+VT, and the slow ramp that was meant to cross the rising trip ended below it. INT is now
+precharged to VP again before the slow ramps, which then run from VP to 60 mV below VT and back
+up to 40 mV above it.
+
+**Read bias window too tight for mismatch.** The operating-point check asked for 40 to 60 mV on
+the load and failed on a mismatch draw. Over 30 draws at tt the clamp holds 33 to 67 mV (sigma
+8.2 mV), from the OTA's offset. The offset cancels in the code, since the cell and Rref see the
+same loop, so the check now allows 30 to 70 mV.
+
+**Reference overflow while looking for an operating point.** In one mismatch draw at tt, ngspice
+printed an out-of-range error from the body expression of res_xhigh_po while gmin stepping
+searched the operating point with the reference deselected and floating, then converged. That
+one error line is tolerated in the gains runs, and every value of every operating point is
+checked against its design instead.
