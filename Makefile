@@ -11,7 +11,7 @@ OSDI := build/models/memristor.osdi
 
 all: build
 
-build: models logic-cosim
+build: models logic-cosim logic-cells
 
 models: $(OSDI)
 

@@ -3,8 +3,10 @@
 LOGIC_BUILD  := build/logic
 LOGIC_COSIM  := $(LOGIC_BUILD)/daesense_ctrl_cosim.so
 LOGIC_SOURCE := rtl/daesense_ctrl_cosim.v rtl/daesense_ctrl.sv rtl/daesense_reset_sync.sv
+LOGIC_CELLS  := $(LOGIC_BUILD)/daesense_ctrl_cells.sp
+KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: logic-cosim logic-bench logic-reset logic-cosim-run logic-test
+.PHONY: logic-cosim logic-cells logic-bench logic-reset logic-cosim-run logic-test
 
 logic-cosim: $(LOGIC_COSIM)
 
@@ -17,6 +19,21 @@ $(LOGIC_COSIM): $(LOGIC_SOURCE)
 	cd $(LOGIC_BUILD) && ngspice vlnggen -- --top-module daesense_ctrl_cosim \
 		$(addprefix $(CURDIR)/,$(LOGIC_SOURCE)) > vlnggen.log 2>&1
 	@test -f $@ || { cat $(LOGIC_BUILD)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+# The controller on the kit's cells, for the power-down bench. TMPDIR is short because abc can
+# hang on a long one.
+logic-cells: $(LOGIC_CELLS)
+
+$(LOGIC_CELLS): rtl/daesense_ctrl.sv rtl/daesense_reset_sync.sv scripts/logic_synth.tcl daesense/logic_spice.py
+	@test -n "$(PDK_ROOT)" || { echo "logic-cells: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(LOGIC_BUILD)
+	rm -f $@
+	LOGIC_NETLIST=$(LOGIC_BUILD)/daesense_ctrl_synth.v LOGIC_INTERFACES=$(LOGIC_BUILD)/sky130_fd_sc_hd_ports.v \
+		TMPDIR=/tmp yosys -c scripts/logic_synth.tcl > $(LOGIC_BUILD)/synth.log 2>&1 \
+		|| { tail -n 30 $(LOGIC_BUILD)/synth.log; echo "logic-cells: synthesis failed" >&2; exit 1; }
+	$(PYTHON) -m daesense.logic_spice $(LOGIC_BUILD)/daesense_ctrl_synth.v \
+		--interfaces $(LOGIC_BUILD)/sky130_fd_sc_hd_ports.v --kit $(KIT_CELLS) \
+		--top daesense_ctrl --always-on daesense_reset_sync -o $@
 
 logic-bench:
 	@mkdir -p $(LOGIC_BUILD)

@@ -221,3 +221,36 @@ printed an out-of-range error from the body expression of res_xhigh_po while gmi
 searched the operating point with the reference deselected and floating, then converged. That
 one error line is tolerated in the gains runs, and every value of every operating point is
 checked against its design instead.
+
+## Logic flow
+
+**A bound that counted the output delay.** The first SDC gave rev_int the 900 ns output delay of
+the other outputs and bounded the comparator's path to it by 5 ns with set_max_delay. The timer
+subtracts the output delay from such a bound too, so the path showed -895 ns of slack. Nothing
+downstream samples rev_int, so its output delay is now zero, and its two paths carry the bounds
+(5 ns from cmp, 100 ns from the clock edge through race).
+
+**Unconstrained synchroniser inputs.** With no input delay on cmp, check_setup reported the D
+pins of the synchroniser and of the rounding sample as unconstrained, although set_max_delay
+covered them. cmp now has a zero input delay on clk, its paths to the registers keep a 10 ns
+bound with -ignore_clock_latency, and its hold checks are false paths. The timing script stops
+when check_setup finds anything.
+
+**An empty DRC report.** The detailed router writes an empty report when the block is clean, so
+the report alone cannot tell a clean block from a check that did not run. The timing script runs
+check_drc on the final block and counts its markers. Moving one cell onto its neighbour gave 5
+markers, and 5 entries in the report.
+
+**Undriven outputs after mapping.** The synthesis for the analog benches stopped in check
+-assert, which called every cell output undriven. Yosys knew the kit's cells only by name, and
+they now come from the Liberty file through read_liberty -lib first.
+
+**A renamed submodule.** read_slang --keep-hierarchy names the reset release after its instance
+(daesense_reset_sync$daesense_ctrl.release_sync), and in a Tcl script a bare rename is Tcl's own
+command. The script calls yosys rename and then chtype, because rename alone leaves the instance
+pointing at the old name.
+
+**Cell netlists without junctions.** The kit's SPICE of sky130_fd_sc_hd has no ad, as, pd or ps.
+The converter adds a drain and a source that reach 0.29 um beyond the gate, as in the project's
+own schematics. In power-down at ff this adds 3.7 nA to the two always-on flip-flops (81.4 nA
+against 77.7 nA without it).
