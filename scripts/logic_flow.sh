@@ -15,8 +15,10 @@ for file in "$slow_lib" "$fast_lib"; do
     test -f "$file" || { echo "logic_flow: $file is missing" >&2; exit 1; }
 done
 
+# A run always starts from synthesis, so no stale stage is taken for a new one.
 mkdir -p "$work"
 cd "$work"
+rm -rf results logs reports objects
 
 # Flow configuration
 # The slow corner is the kit's 1.60 V at 100 C and the fast one 1.95 V at -40 C, the
