@@ -1,9 +1,4 @@
-"""model_agreement: the whole circuit's codes against the model's, five cells in each range.
-
-A command bench. The convert deck runs with the corner's header and cell netlist, one
-single-threaded ngspice run a cell, and the model takes its parameters from the parameter bench
-run in the parameters/ folder of the same run.
-"""
+"""model_agreement: the whole circuit's codes against the model's, five cells in each range."""
 
 import os
 import re
@@ -91,13 +86,21 @@ def logic_copy(folder):
 
 
 def transistor_code(corner, range_b, ohms, folder, logic, cells, slots):
+    """The convert bench's figures of one conversion on the corner's netlist."""
     folder = Path(folder)
-    simulate(convert_deck(corner, range_b, ohms, logic, cells), folder, slots)
-    return measure_conversion(read_raw(folder / "convert.raw"), ohms, range_b, corner.vdd)
+    try:
+        log = simulate(convert_deck(corner, range_b, ohms, logic, cells), folder, slots)
+        # ngspice goes on without a d_cosim library that it can't load, and the controller then
+        # never runs
+        if re.search(r"cannot open shared (library|object)", log, re.IGNORECASE):
+            raise AgreementError("ngspice could not load the controller's d_cosim library")
+        return measure_conversion(read_raw(folder / "convert.raw"), ohms, range_b, corner.vdd)
+    except (AgreementError, SimulationError, MeasurementError) as problem:
+        raise AgreementError(f"{label(range_b, ohms)}: {problem}") from None
 
 
 def worst_difference(rows):
-    """The label and signed difference of the row furthest apart; rows are (label, transistor, model)."""
+    """Label and signed difference of the row furthest apart; rows are (label, transistor, model)."""
     if not rows:
         raise AgreementError("no conversion to compare")
     worst = max(rows, key=lambda row: abs(row[1] - row[2]))
@@ -114,8 +117,11 @@ def run(corner, folder, worker_count):
         jobs = {(range_b, ohms): pool.submit(transistor_code, corner, range_b, ohms,
                                              folder / f"convert_{label(range_b, ohms)}", logic, cells, slots)
                 for range_b, ohms in POINTS}
-        parameters, _ = parameters.result()
+        parameters, figures = parameters.result()
         measured = {point: job.result() for point, job in jobs.items()}
+    (folder / "parameters").mkdir(exist_ok=True)
+    (folder / "parameters" / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n"
+                                                             for name, value in figures.items()))
 
     rows = []
     lines = []

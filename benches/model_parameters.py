@@ -1,7 +1,4 @@
-"""model_parameters: the model's parameters at the sign-off tool's corner, printed as figures.
-
-A command bench. It simulates the blocks in the parameters/ folder of its run.
-"""
+"""model_parameters: the model's parameters at the sign-off tool's corner, printed as figures."""
 
 import os
 import sys

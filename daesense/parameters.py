@@ -1,8 +1,4 @@
-"""Model parameters from block simulations at one corner.
-
-The blocks are wired by benches/model/fixture.sp, never by the core netlist, and simulated with the
-corner's header and cell netlist that the sign-off tool hands to a command bench.
-"""
+"""Model parameters from block simulations at one corner."""
 
 import math
 import os
@@ -19,6 +15,8 @@ from .model import (DESIGN, HOLD_CLOCKS, INTEGRATE_CLOCKS, READ_VOLTAGE, SETTLE_
                     SETTLE_REF_CLOCKS, Parameters, RangePath, ideal_code, range_factor)
 from .spice import OSDI, SimulationError, read_raw, run_deck
 
+# The blocks are wired by this fixture, never by the core netlist, and simulated with the header
+# and cell netlist that the sign-off tool hands to a command bench.
 FIXTURE = ROOT / "benches" / "model" / "fixture.sp"
 
 # Every block the fixture uses, with the device that shows it is a circuit and not a stand-in

@@ -112,3 +112,16 @@ def test_without_the_sign_off_environment_it_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert agreement.main() == 1
     assert "SIGNOFF_" in capsys.readouterr().err
+
+
+def test_a_controller_that_did_not_load_fails_with_its_point(corner, tmp_path, monkeypatch):
+    log = "Cannot open shared library /x/daesense_ctrl_cosim.so: cannot open shared object file\n"
+    monkeypatch.setattr(agreement, "simulate", lambda *arguments: log)
+    with pytest.raises(agreement.AgreementError, match="b_2meg: .*d_cosim"):
+        agreement.transistor_code(corner, 1, 2e6, tmp_path, tmp_path / "logic.sp", CELLS, None)
+
+
+def test_a_missing_raw_file_fails_with_its_point(corner, tmp_path, monkeypatch):
+    monkeypatch.setattr(agreement, "simulate", lambda *arguments: "")
+    with pytest.raises(agreement.AgreementError, match="a_20k: raw file .* is missing"):
+        agreement.transistor_code(corner, 0, 20e3, tmp_path, tmp_path / "logic.sp", CELLS, None)
