@@ -13,7 +13,7 @@ import numpy as np
 from . import ROOT
 from .model import (DESIGN, HOLD_CLOCKS, INTEGRATE_CLOCKS, READ_VOLTAGE, SETTLE_CELL_CLOCKS,
                     SETTLE_REF_CLOCKS, Parameters, RangePath, ideal_code, range_factor)
-from .spice import OSDI, SimulationError, read_raw, run_deck
+from .spice import OSDI, read_raw, run_deck
 
 # The blocks are wired by this fixture, never by the core netlist, and simulated with the header
 # and cell netlist that the sign-off tool hands to a command bench.
