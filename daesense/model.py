@@ -114,6 +114,8 @@ class Parameters:
     # fall of the held reversing gate ng over the hold
     hold_droop_volts: float = 0.0
     ranges: dict = field(default_factory=lambda: {0: _design_path(0), 1: _design_path(1)})
+    # code noise sigma at 2 MOhm in range B, an estimate from .noise (daesense.noise)
+    code_noise_lsb: float = 0.0
 
     def path(self, range_b):
         return self.ranges[1 if range_b else 0]

@@ -132,7 +132,7 @@ def _figure(found, name, folder):
     return found[name]
 
 
-def simulate(header, netlist, folder, temperature, rcell=2e6, range_b=1) -> NoiseRun:
+def simulate(header, netlist, folder, temperature, rcell=2e6, range_b=1, init=INIT) -> NoiseRun:
     """.noise of both phases of the signal path, of the comparator and of the two resistors."""
     folder = Path(folder)
     spectra = {}
@@ -140,17 +140,17 @@ def simulate(header, netlist, folder, temperature, rcell=2e6, range_b=1) -> Nois
     for phase, integrate in (("integrate", 1), ("deintegrate", 0)):
         where = folder / phase
         deck = _render("noise_path.sp", header, netlist, rcell=rcell, range_b=range_b, integrate=integrate)
-        found = figures(run_deck(deck, where, init=INIT))
+        found = figures(run_deck(deck, where, init=init))
         currents[phase] = _figure(found, "path_current", where)
         spectra[phase] = read_spectrum(where / "noise.raw")
 
     where = folder / "comparator"
-    run_deck(_render("noise_comparator.sp", header, netlist), where, osdi=(), init=INIT)
+    run_deck(_render("noise_comparator.sp", header, netlist), where, osdi=(), init=init)
     comparator_input = read_spectrum(where / "noise.raw", "inoise_spectrum")
     comparator_output = read_spectrum(where / "noise.raw", "onoise_spectrum")
 
     where = folder / "resistors"
-    found = figures(run_deck(_render("noise_resistors.sp", header, netlist, rcell=rcell), where, init=INIT))
+    found = figures(run_deck(_render("noise_resistors.sp", header, netlist, rcell=rcell), where, init=init))
     kelvin = temperature + 273.15
     reference_volts = _figure(found, "reference_volts", where)
     cell_volts = _figure(found, "cell_volts", where)

@@ -5,12 +5,12 @@ import os
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import ROOT
+from . import ROOT, noise
 from .model import (DESIGN, HOLD_CLOCKS, INTEGRATE_CLOCKS, READ_VOLTAGE, SETTLE_CELL_CLOCKS,
                     SETTLE_REF_CLOCKS, Parameters, RangePath, ideal_code, range_factor)
 from .spice import OSDI, read_raw, run_deck
@@ -36,6 +36,8 @@ INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=
 
 CELLS = {0: (20e3, 63e3, 200e3), 1: (200e3, 630e3, 2e6)}
 SEQUENCE_CELL = {0: 63e3, 1: 630e3}
+# code noise is estimated at the top of range B, where the signal is smallest
+NOISE_CELL = 2e6
 MISMATCH_SAMPLES = 30
 WORKERS_VARIABLE = "DAESENSE_WORKERS"
 
@@ -661,6 +663,14 @@ def measure(corner, folder, samples=MISMATCH_SAMPLES, worker_count=None, slots=N
     def leakage():
         return leakage_figures(_run_raw(leakage_deck(corner), folder / "leakage", "leakage.raw", slots))
 
+    def noise_run():
+        with slots:
+            try:
+                return noise.simulate(corner.header, corner.netlist, folder / "noise", corner.temperature,
+                                      rcell=NOISE_CELL, range_b=1, init=INIT)
+            except noise.NoiseError as problem:
+                raise ParameterError(str(problem)) from None
+
     def sample(seed):
         header = folder / f"mismatch_{seed}" / "header.spice"
         header.parent.mkdir(parents=True, exist_ok=True)
@@ -670,12 +680,21 @@ def measure(corner, folder, samples=MISMATCH_SAMPLES, worker_count=None, slots=N
     with ThreadPoolExecutor(max_workers=worker_count) as pool:
         sequences = [pool.submit(sequence, range_b) for range_b in (0, 1)]
         leak = pool.submit(leakage)
+        spectra = pool.submit(noise_run)
         draws = [pool.submit(sample, seed) for seed in range(1, samples + 1)]
         sequences = [job.result() for job in sequences]
         int_leakage = leak.result()
         draws = [job.result() for job in draws]
+        spectra = spectra.result()
 
-    return assemble(points, sequences, int_leakage, draws, netlists)
+    parameters, figures = assemble(points, sequences, int_leakage, draws, netlists)
+    try:
+        estimate = noise.code_noise(spectra, parameters.path(1).deint_farads, parameters.clock_seconds)
+    except noise.NoiseError as problem:
+        raise ParameterError(str(problem)) from None
+    figures.update({name if name == "code_noise_lsb" else f"noise_{name}": value
+                    for name, value in estimate.items()})
+    return replace(parameters, code_noise_lsb=estimate["code_noise_lsb"]), figures
 
 
 def assemble(points, sequences, int_leakage, draws, netlists=None):
