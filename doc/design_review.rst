@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second set
 of cases was found later by reading the plan and the specification. Cases 14 to 19 come from a
-review of the first cut as built, by one reviewer who read its netlists and RTL. Each case below was worked
-through on paper; the last column names the run or test that now covers it. A case marked open
+review of the first cut as built, by one reviewer who read its netlists and RTL. Case 20 was
+found by the power_down bench once the controller's kit cells stood in it. The other cases were
+worked through on paper; the last column names the run or test that now covers it. A case marked open
 is listed in ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -146,3 +147,12 @@ is listed in ``signoff/pending`` with its figure.
      - The README says so beside the figure until the synthesised controller's cells stand
        behind the header in the power_down bench.
      - The note beside power_down_current in the README.
+   * - 20
+     - The release flip-flops of finding 14 stay clocked through power-down. With the
+       controller as the kit's cells, power_down read 99.46 nA at ff, 1.98 V and 70 C, of a
+       100 nA limit, almost all of it the clock switching those two flip-flops.
+     - serious
+     - PD holds their clock high (clk or pd), so the fall of PD makes no edge and the release
+       still takes two clock edges.
+     - power_down at ff with the kit's cells: 0.67 nA. The controller bench and reset test
+       pass unchanged, and the logic flow times the gated clock (setup 3.59 ns, hold 0.24 ns).

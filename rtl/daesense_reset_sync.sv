@@ -11,10 +11,15 @@ module daesense_reset_sync (
 
     logic request_n;
     logic meta;
+    logic release_clk;
 
     assign request_n = rst_n && !pd;
 
-    always_ff @(posedge clk or negedge request_n) begin
+    // PD holds this clock high. Clocked through power-down, the two flip-flops alone draw about
+    // 80 nA at ff and 70 C. Held high rather than low, so the release of PD never makes an edge.
+    assign release_clk = clk || pd;
+
+    always_ff @(posedge release_clk or negedge request_n) begin
         if (!request_n) begin
             meta    <= 1'b0;
             reset_n <= 1'b0;

@@ -41,6 +41,10 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
 export OR_SEED = 1
+
+# PD gates the release flip-flops' clock. The tree builder then balances that short branch with
+# a dummy load whose output has no net, and the finish step's clock-tree picture hangs on it.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 export NUM_CORES = $cores
 EOF
 

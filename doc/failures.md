@@ -254,3 +254,12 @@ pointing at the old name.
 The converter adds a drain and a source that reach 0.29 um beyond the gate, as in the project's
 own schematics. In power-down at ff this adds 3.7 nA to the two always-on flip-flops (81.4 nA
 against 77.7 nA without it).
+
+**A clocked release in power-down.** With the controller as the kit's cells, power_down read
+99.46 nA at ff, 1.98 V and 70 C, against 0.34 nA with d_cosim. Nearly all of it was the 1 MHz
+clock switching the two always-on release flip-flops, which stay clocked while PD holds them
+in reset (81.4 nA for the two alone). PD now holds their clock high (clk or pd), so power-down
+reads 0.67 nA (`signoff sim signoff/daesense.toml power_down --corner ff`). The clock is held
+high and not low, so the fall of PD makes no edge. The tree builder then balanced the gated
+branch with a dummy load that had no output net, and the finish step hung while drawing the
+clock tree, so the flow builds the tree without dummy loads.
