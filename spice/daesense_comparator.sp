@@ -27,7 +27,8 @@ XP6A o2 ib vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 
 XP6B o2 ib vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Hysteresis: while out is high, 12 nA from four long devices in series is added to o1, so a
-* falling input trips about 8 mV lower and the edge regenerates. INT only ever trips falling,
+* falling input trips lower and the edge regenerates (some 15 mV between the trips on a 2 mV/us
+* ramp at tt, in the model's parameter bench). INT only ever trips falling,
 * so the shift is the same in PARK and DEINT and cancels. The switch sits at vdd, where o2 can
 * turn it fully off. L=10 segments, because the kit's L=20 pfet has a negative Pclm at ss.
 XPHS hs o2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

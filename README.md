@@ -124,10 +124,13 @@ Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.tom
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`), together
-with ngspice 45 (with XSPICE d_cosim), OpenVAF, Verilator, Icarus Verilog, Magic, make, g++ and
-Python 3.11 with the packages of `requirements.txt` (numpy, pytest). Only a run whose last line is SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed
+in `signoff/pending`. It also needs ngspice 45 (with XSPICE d_cosim), OpenVAF, Verilator, Icarus
+Verilog, Magic, Netgen, KLayout, Yosys (with read_slang built in), OpenROAD and the
+OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT` (sky130_fd_pr and
+sky130_fd_sc_hd), make, g++ and Python 3.11 with the packages of `requirements.txt` (numpy,
+pytest, matplotlib).
 
 A fresh clone is set up and tested by:
 
@@ -148,8 +151,8 @@ controller's d_cosim library and the drawn core from source, runs `make test`, r
 | `make sim RANGE=B R=1.2M CORNER=ss TEMP=0` | the same at a named corner (tt, ss, ff) and temperature (0 to 70 C) |
 | `make mismatch RANGE=A` | the path gain ratio over 30 fixed mismatch seeds at typical |
 | `make test` | the Python tests (pytest, after `make extract`) and the controller's benches |
-| `make build` | the cell model (`build/models/memristor.osdi`) and the d_cosim library |
-| `make layout` | the five drawn core blocks from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/` |
+| `make build` | the cell model (`build/models/memristor.osdi`), the controller's d_cosim library, and the controller synthesised to sky130_fd_sc_hd cells and written as SPICE (`build/logic/daesense_ctrl_cells.sp`) for the power-down bench |
+| `make layout` | the six drawn blocks from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/` |
 | `make extract` | the extracted netlists of the drawn blocks in `build/extracted/`, through `signoff extract` (LVS included), for the device-geometry test |
 | `make layout-png` | `doc/layout.png` from that GDS, through KLayout |
 | `make pex` | convert at the six code-error resistances and the clamp loop at 20 kOhm and 2 MOhm, at typical, with the drawn blocks extracted |
@@ -198,13 +201,13 @@ returns 255 with OVER set. ERR is set if CMP is already low when PARK starts or 
 trip within 64 clocks, and the conversion then ends at once with code 0. Every conversion runs
 PRECHARGE and PARK, so a read directly after an over-range read is right.
 
-PARK leaves INT at the comparator's falling trip, about 8 mV of hysteresis below its rising
-trip, so the smallest readings never lift CMP and read 0. In range B at typical a 6 MOhm cell
-reads 6 (ideal 6.40) and a 7 MOhm cell reads 6 (ideal 5.48), while 8 MOhm (ideal 4.80), 12 and
-15 MOhm read 0. A reading below about 5 LSB therefore reads 0, as an open bitline does. No point
-of the specified ranges comes near this (the smallest is 14.6 in hot silicon). These figures come
-from `signoff sim signoff/daesense.toml convert --corner tt --at range_b=1 --at rcell=6meg,8meg,12meg,15meg` and the same at 7meg
-with the integrator and comparator extracted and the other blocks as schematic.
+PARK leaves INT at the comparator's falling trip, below its rising trip by the hysteresis (14.7
+to 15.7 mV over the corners on a 2 mV/us ramp, as model_parameters measures it), so the smallest
+readings never lift CMP and read 0. In range B at typical a 6 MOhm cell reads 6 (ideal 6.40) and
+a 7 MOhm cell reads 6 (ideal 5.48), while 8 MOhm (ideal 4.80), 12 and 15 MOhm read 0. A reading
+below about 5 LSB therefore reads 0, as an open bitline does. No point of the specified ranges
+comes near this (the smallest is 14.6 in hot silicon). These figures come from `signoff sim signoff/daesense.toml convert --corner tt --at range_b=1 --at rcell=6meg,8meg,12meg,15meg` and the
+same at 7meg with the integrator and comparator extracted and the other blocks as schematic.
 
 In power-down IBIAS is opened at the front end, the controller's rail is switched off by a
 pfet_01v8_hvt header, and the drivers force BL, x, the clamp gate and INT to VSS with every load
@@ -212,10 +215,59 @@ switch open. PD resets the controller at once. Two flip-flops on the always-on s
 (rtl/daesense_reset_sync.sv) release that reset two CLK edges after PD and RST_N are both
 inactive, so the controller's rail is back before its state machine runs.
 
-Note that the power_down_current figure above is taken with the controller as d_cosim, which
-draws no current. Only the header and the controller's output cells behind it are transistors
-there, and the header bounds the logic's leakage to about 0.3 nA at ff and 70 C. The
-synthesised controller's kit cells are not yet in that bench.
+In the power_down bench the controller is the synthesised netlist of kit cells, with the two
+release flip-flops on the always-on supply and every other cell behind the header. PD holds the
+release flip-flops' clock high, because clocked through power-down those two alone draw about
+80 nA at ff and 70 C. Every other bench runs the controller's RTL through d_cosim.
+
+## Model
+
+`daesense/model.py` computes one conversion term by term as the circuit makes it: the ideal
+ratio 64 x k x Rref / Rcell, the read bias held on the cell against that on Rref, the path gain
+ratio at the cell's current, INT's capacitance in each phase, leakage while INT floats and in
+the de-integrate slope, the charge that the phase edges put on INT, the comparator's delay at
+the PARK and DEINT slopes (which cancel only as far as the slopes are equal), its hysteresis,
+the reversing mirror's settling at the start of DEINT, and the controller's rounding, latency
+subtraction and OVER. Mismatch is a spread of the count, from 30 fixed-seed draws of the path
+gain ratio.
+
+Its parameters come from block simulations at the corner being judged, never from the convert
+bench. `daesense/parameters.py` wires the blocks in `benches/model/fixture.sp` (never through
+the core netlist) and simulates them through the header and cell netlist that `signoff` hands
+to a command bench: operating points for the gains, one run of the phases per range for the
+comparator delays, capacitances and edge charges, a leakage run, the mismatch draws and the
+noise analysis. Three command benches use it, each in its own run folder:
+
+| Bench | Prints |
+|---|---|
+| model_parameters | every parameter at its corner; no row reads it |
+| model_noise | code_noise_lsb, the code noise sigma at 2 MOhm in range B, and its parts |
+| model_agreement | the whole circuit's code and the model's at 20k, 36k, 63k, 112k and 200k (range A) and 200k, 360k, 630k, 1.12M and 2M (range B), and worst_lsb |
+
+The code noise is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in transient. `daesense/noise.py` takes the current noise into INT at the
+operating point of each phase (`benches/model/noise_path.sp`), weights it by the 64-clock
+integrate window and by a de-integrate window as long as the code, adds the comparator's
+input-referred noise for each of its two decisions (`benches/model/noise_comparator.sp`), and
+adds 4kT/R for the reference resistor and the cell, both of which are silent in .noise
+(`benches/model/noise_resistors.sp` checks that at every run). The windows are taken as
+uncorrelated, so low-frequency noise that the ratio cancels is counted in full.
+
+The model benches run their ngspice runs in parallel, `DAESENSE_WORKERS` at a time (every core by
+default; CI sets 3, because `signoff` runs several benches side by side).
+
+## Controller flow
+
+`scripts/logic_flow.sh` (the command bench logic_flow) takes `rtl/daesense_ctrl.sv` and its
+reset release through the stock OpenROAD flow for sky130hd at 1 MHz, from synthesis to the
+routed and filled block, and `scripts/logic_timing.tcl` then times the result at the kit's slow
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. It prints the
+worst setup and hold slack of both corners and the routing and antenna violations.
+`rtl/daesense_ctrl.sdc` gives each port its constraint with the reason: START and RANGE_B are
+launched on the falling clock edge, the comparator input is asynchronous and bounded only by its
+wire delay, the asynchronous stop rev_int = race && cmp has its own bounds, and PD and RST_N are
+asynchronous resets released by the two always-on flip-flops. The flow's `make lvs` fails as
+installed, so it is not run.
 
 ## Repository
 
@@ -223,12 +275,13 @@ synthesised controller's kit cells are not yet in that bench.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `daesense_NAME.sp` (`daesense_drivers.sp` is typed out by `scripts/gen_drivers.py`) |
 | `layout/` | the Magic Tcl script of the drawn core, `daesense_core.tcl`, and one file a drawn block |
-| `rtl/` | the controller `daesense_ctrl.sv`, its reset release `daesense_reset_sync.sv`, its one-vector d_cosim wrapper and build rules |
+| `rtl/` | the controller `daesense_ctrl.sv`, its reset release `daesense_reset_sync.sv`, its one-vector d_cosim wrapper, its timing constraints and build rules |
 | `tb/` | the controller's self-checking bench, its reset test and a d_cosim deck |
 | `models/` | the cell, a threshold memristor in Verilog-A |
-| `benches/` | the ngspice decks that `signoff` runs |
-| `daesense/` | Python: units, raw files, the convert measurement, the make entry points |
-| `tests/` | pytest; `tests/cases/` holds inputs that the project wrote |
+| `benches/` | the ngspice decks that `signoff` runs, the model's command benches and their decks (`benches/model/`) |
+| `daesense/` | Python: units, raw files, the convert measurement, the model, its parameter bench, the noise estimate, the controller's cell netlist writer, the make entry points |
+| `scripts/` | the controller's flow, synthesis and timing scripts, the testbench's value writer, and the generators of the crossings table, the results table, the sweep and the pictures |
+| `tests/` | pytest; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`daesense.toml` for the whole front end, `daesense_core.toml` for the drawn core), the copied locked limits and the pending list |
 | `doc/` | the design review and the design failures met |
 
