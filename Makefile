@@ -68,8 +68,8 @@ layout-png: layout
 pex: build layout
 	@$(PYTHON) -m daesense.cli pex
 
-sweep:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+sweep: build
+	$(PYTHON) scripts/sweep.py
 
 clean:
 	rm -rf build
