@@ -4,6 +4,7 @@
 import argparse
 import csv
 import importlib.util
+import io
 import json
 import os
 import re
@@ -18,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from daesense.cli import bench_lines, drawn_blocks  # noqa: E402
+from daesense.cli import drawn_blocks  # noqa: E402
 from daesense.measure import error_pct  # noqa: E402
 from daesense.model import ideal_code  # noqa: E402
 from daesense.spice import SimulationError, read_raw  # noqa: E402
@@ -202,25 +203,6 @@ def read_figures(path, names):
     if missing:
         raise DatasheetError(f"{path} has no {', '.join(missing)}")
     return found
-
-
-def logged_figures(log, bench, corners, names):
-    """Figures of a bench's line at each corner in a signoff sim log."""
-    if not log.is_file():
-        raise DatasheetError(f"{log} is missing; run make sweep")
-    result = {}
-    for corner, _, text in bench_lines(log.read_text(), bench):
-        figures = {}
-        for name, value in re.findall(r"(\w+)=([^,\s]+)", text):
-            figures[name] = read_number(value, f"{log.name}, {bench} {corner} {name}")
-        result[corner] = figures
-    for corner in corners:
-        if corner not in result:
-            raise DatasheetError(f"{log.name} has no {bench} line at {corner}")
-        missing = [name for name in names if name not in result[corner]]
-        if missing:
-            raise DatasheetError(f"{log.name}: {bench} at {corner} printed no {', '.join(missing)}")
-    return result
 
 
 def schematic_blocks(log):
@@ -551,18 +533,22 @@ def read_agreement():
     names = ["worst_lsb"] + [f"{kind}_{agreement_label(*point)}" for point in AGREEMENT_POINTS
                              for kind in ("code", "model")]
     log = OUT / "model_agreement.log"
-    found = logged_figures(log, "model_agreement", CORNERS, names)
+    if not log.is_file():
+        raise DatasheetError(f"{shown(log)} is missing; run make sweep")
     check_schematic(log)
-    points = {}
+    points, worst = {}, {}
     for corner in CORNERS:
-        rref = read_figures(agreement_folder(corner) / "parameters" / "figures.txt", ["rref_kohm"])["rref_kohm"] * 1e3
+        folder = agreement_folder(corner)
+        found = read_figures(folder / "command.log", names)
+        rref = read_figures(folder / "parameters" / "figures.txt", ["rref_kohm"])["rref_kohm"] * 1e3
         for range_b, ohms in AGREEMENT_POINTS:
             label = agreement_label(range_b, ohms)
             ideal = ideal_code(rref, ohms, range_b)
-            code = found[corner][f"code_{label}"]
-            points[(corner, range_b, ohms)] = {"code": code, "model": found[corner][f"model_{label}"],
+            code = found[f"code_{label}"]
+            points[(corner, range_b, ohms)] = {"code": code, "model": found[f"model_{label}"],
                                                "ideal": ideal, "error_pct": error_pct(code, ideal)}
-    return points, {corner: found[corner]["worst_lsb"] for corner in CORNERS}
+        worst[corner] = found["worst_lsb"]
+    return points, worst
 
 
 def agreement_table(points, worst):
@@ -575,8 +561,11 @@ def agreement_table(points, worst):
         cells += [f"{points[(corner, range_b, ohms)]['code']:.0f}" for corner in CORNERS]
         cells += [f"{points[(corner, range_b, ohms)]['model']:.0f}" for corner in CORNERS]
         lines.append(f"| {'AB'[range_b]} | {resistance_text(ohms)} | {' | '.join(cells)} |")
+    limit = limits()[0]["model_agreement"][1]
+    verdict = "within" if max(worst.values()) <= limit else "beyond"
     lines += ["", "The worst difference of a transistor code from the model's is "
-              + ", ".join(f"{worst[corner]:.0f} LSB at {corner}" for corner in CORNERS) + "."]
+              + ", ".join(f"{worst[corner]:.0f} LSB at {corner}" for corner in CORNERS)
+              + f", {verdict} the specification's {limit:g} LSB."]
     return lines
 
 
@@ -606,25 +595,21 @@ def read_convert():
     folder = OUT / "convert" / "spec" / "convert"
     found = sorted(folder.glob("tt_range_b_0*_rcell_47k"))
     if len(found) != 1:
-        raise DatasheetError(f"expected one tt range A 47k run under {folder}, found {len(found)}; run make sweep")
+        raise DatasheetError(f"expected one tt range A 47k run under {shown(folder)}, found {len(found)}; "
+                             "run make sweep")
     log = OUT / "convert.log"
-    names = ["code", "ideal", "error_pct", "peak_cell_v", "supply_ua", "conversion_us", "over", "err"]
-    lines = [text for corner, values, text in bench_lines(log.read_text() if log.is_file() else "", "convert")
-             if corner == "tt" and values and "rcell=47k" in values]
-    if len(lines) != 1:
-        raise DatasheetError(f"{log} has no single convert line at tt and 47k; run make sweep")
-    figures = {name: read_number(value, f"convert {name}") for name, value in re.findall(r"(\w+)=([^,\s]+)", lines[0])}
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise DatasheetError(f"{log.name}: convert printed no {', '.join(missing)}")
+    if not log.is_file():
+        raise DatasheetError(f"{shown(log)} is missing; run make sweep")
     check_schematic(log)
+    names = ["code", "ideal", "error_pct", "peak_cell_v", "supply_ua", "conversion_us", "over", "err"]
+    figures = read_figures(found[0] / "post.log", names)
     try:
         vectors = read_raw(found[0] / "convert.raw")
     except SimulationError as problem:
         raise DatasheetError(str(problem)) from None
     for name in ("time", "v(bl)", "v(xdut.int)", "v(xdut.po_int)", "v(xdut.rev_int)", "v(start)", "v(done)"):
         if name not in vectors:
-            raise DatasheetError(f"{found[0] / 'convert.raw'} has no {name}")
+            raise DatasheetError(f"{shown(found[0] / 'convert.raw')} has no {name}")
     return figures, vectors
 
 
@@ -721,8 +706,12 @@ def plot_error(sweeps, points, path, plt):
         axes.axhline(3, color="black", linewidth=0.8, label="limit")
         axes.axhline(1.5, color="black", linewidth=0.8, linestyle="--", label="stretch")
         axes.set_xscale("log")
+        low, high = model_sweep.RANGES[range_b]
+        ticks = [low * factor for factor in (1, 2, 5, 10)]
+        axes.set_xticks(ticks, [resistance_text(tick) for tick in ticks])
+        axes.xaxis.set_minor_formatter(plt.NullFormatter())
         axes.set_title(f"Range {'AB'[range_b]}")
-        axes.set_xlabel("Cell resistance (Ohm)")
+        axes.set_xlabel("Cell resistance")
         axes.grid(True, which="both", alpha=0.3)
     panes[0].set_ylabel("Code error beyond 1 LSB (% of reading)")
     panes[1].legend(fontsize=7, loc="lower left")
@@ -738,8 +727,8 @@ def plot_conversion(vectors, path, plt):
     bottom.set_ylabel("BL (mV)")
     bottom.set_xlabel("Time (us)")
     high = vectors["v(start)"].max() / 2
-    for name, colour, label in (("v(xdut.po_int)", "tab:green", "output branch on INT"),
-                                ("v(xdut.rev_int)", "tab:purple", "reversing output on INT")):
+    for name, colour, label in (("v(xdut.po_int)", "tab:green", "INTEGRATE, output branch on INT"),
+                                ("v(xdut.rev_int)", "tab:purple", "PARK and DEINT, reversing output on INT")):
         on = vectors[name] > high
         for axes in (top, bottom):
             axes.fill_between(time_us, 0, 1, where=on, color=colour, alpha=0.15, step="mid",
@@ -752,9 +741,17 @@ def plot_conversion(vectors, path, plt):
 
 
 def save(figure, path, plt):
+    from PIL import Image
+
     figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Software": None}, pil_kwargs={"optimize": True})
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
     plt.close(figure)
+
+    # a palette keeps a line plot well under the size limit
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=256, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
     size = path.stat().st_size
     if size > PLOT_LIMIT_BYTES:
         raise DatasheetError(f"{shown(path)} is {size} bytes, over {PLOT_LIMIT_BYTES}")
@@ -801,7 +798,7 @@ def blocks():
         "characteristics": [whole, ""] + characteristics_table(CHARACTERISTICS, values, whole_run),
         "power": [whole, ""] + characteristics_table(POWER, values, whole_run),
         "area": [f"Written by scripts/sweep.py from build/signoff/daesense_core/report.json of "
-                 f"`signoff run signoff/daesense_core.toml` ({stamp(CORE_REPORT)}). Source: extracted layout.", ""]
+                 f"`signoff run signoff/daesense_core.toml` ({stamp(CORE_REPORT)}). Source: drawn layout.", ""]
         + area_lines(areas),
         "model": [made_by("model_sweep", "model, with its parameters from block simulations of the "
                           "extracted core with schematic bias and drivers"), ""]

@@ -278,16 +278,17 @@ def test_figures_file_without_a_figure_fails(tmp_path):
         sweep.read_figures(path, ["rref_kohm", "hysteresis_mv"])
 
 
-def test_log_without_a_corner_fails(tmp_path):
-    log = tmp_path / "model_agreement.log"
-    log.write_text("model_agreement tt: code_a_20k=192, model_a_20k=192, worst_lsb=1\n"
-                   "model_agreement ss: code_a_20k=191, model_a_20k=192, worst_lsb=1\n")
-    found = sweep.logged_figures(log, "model_agreement", ["tt", "ss"], ["code_a_20k"])
-    assert found["ss"]["code_a_20k"] == 191
-    with pytest.raises(sweep.DatasheetError, match="at ff"):
-        sweep.logged_figures(log, "model_agreement", ["tt", "ss", "ff"], ["code_a_20k"])
-    with pytest.raises(sweep.DatasheetError, match="model_a_36k"):
-        sweep.logged_figures(log, "model_agreement", ["tt"], ["model_a_36k"])
+def test_schematic_blocks_from_the_closing_line(tmp_path):
+    log = tmp_path / "convert.log"
+    log.write_text("convert tt range_b=0 rcell=47k: code=82\n"
+                   "Not a sign-off. Schematic of daesense_bias, daesense_drivers; runs in build/x/spec\n")
+    sweep.check_schematic(log)
+    log.write_text("Not a sign-off. Schematic of daesense_bias, daesense_clamp, daesense_drivers; runs in x\n")
+    with pytest.raises(sweep.DatasheetError, match="daesense_clamp"):
+        sweep.check_schematic(log)
+    log.write_text("convert tt range_b=0 rcell=47k: code=82\n")
+    with pytest.raises(sweep.DatasheetError, match="which blocks"):
+        sweep.check_schematic(log)
 
 
 def test_areas_need_every_drawn_block(tmp_path):

@@ -110,7 +110,7 @@ where 1 LSB is the larger share of the reading.
 <!-- sweep model begin: written by scripts/sweep.py -->
 <!-- sweep model end -->
 
-The model and the transistors agree within the specification's 2 LSB at every point:
+The ten transistor points of each corner, beside the model's codes:
 
 <!-- sweep agreement begin: written by scripts/sweep.py -->
 <!-- sweep agreement end -->
