@@ -26,7 +26,6 @@ from daesense.spice import SimulationError, read_raw  # noqa: E402
 from daesense.units import UnitError, parse_resistance  # noqa: E402
 
 
-
 def bench_module(name):
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
@@ -52,7 +51,6 @@ RUNS = {
     "model_agreement": (["model_agreement", "--corner", ",".join(CORNERS)], 12),
     "convert": (["convert", "--corner", "tt", "--at", "range_b=0", "--at", "rcell=47k"], 1),
 }
-WAVEFORM_CELL = 47e3
 
 DRAWN = {"daesense_ota", "daesense_clamp", "daesense_mirror", "daesense_integrator",
          "daesense_comparator", "daesense_reference"}
@@ -88,20 +86,25 @@ def run(name):
     words = command(name)
     print(f"{' '.join(words)}  (about {RUNS[name][1]} min)", flush=True)
     started = time.monotonic()
+
+    # the record of an earlier run goes first, so that a failed run leaves none to write from
+    record = read_record()
+    record.pop(name, None)
+    (OUT / "runs.json").write_text(json.dumps(record, indent=1) + "\n")
+
     environment = dict(os.environ, DAESENSE_WORKERS=WORKERS)
     lines = []
     with subprocess.Popen(words, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True) as process:
         for line in process.stdout:
             lines.append(line)
-            shown = line.rstrip()
-            print(f"  {shown[:150]}{' ...' if len(shown) > 150 else ''}", flush=True)
+            text = line.rstrip()
+            print(f"  {text[:150]}{' ...' if len(text) > 150 else ''}", flush=True)
     seconds = time.monotonic() - started
     log = OUT / f"{name}.log"
     log.write_text("".join(lines))
     if process.returncode != 0 or any(line.startswith("SIGNOFF ERROR") for line in lines):
         raise DatasheetError(f"{name}: signoff sim failed after {seconds:.0f} s, see {shown(log)}")
-    record = read_record()
     record[name] = {"command": " ".join(words), "finished": datetime.now().strftime("%Y-%m-%d %H:%M"),
                     "seconds": round(seconds), "commit": commit()}
     (OUT / "runs.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -299,24 +302,43 @@ def resistance_text(ohms):
     return f"{ohms:g} Ohm"
 
 
-def describe(key):
-    """Conditions of a values.csv key such as 'range_b=1 rcell=2meg temp=70'."""
-    parts = []
-    for name, value in re.findall(r"(\w+)=([^\s,]+)", key):
-        if name == "range_b":
-            parts.append("range " + "AB"[int(float(value))])
-        elif name == "rcell":
-            try:
-                parts.append(resistance_text(parse_resistance(value)))
-            except UnitError as problem:
-                raise DatasheetError(f"condition {key!r}: {problem}") from None
-        elif name == "temp":
-            parts.append(f"{float(value):g} C")
-        elif name == "vdd":
-            parts.append(f"{float(value):g} V")
+def conditions_of(key):
+    """Range, resistance, temperature, supply and sample count of a values.csv key."""
+    found = {}
+    try:
+        for name, value in re.findall(r"(\w+)=([^\s,]+)", key):
+            if name == "range_b":
+                found["range"] = "range " + {0.0: "A", 1.0: "B"}[float(value)]
+            elif name == "rcell":
+                found["rcell"] = parse_resistance(value)
+            elif name == "temp":
+                found["temp"] = f"{float(value):g} C"
+            elif name == "vdd":
+                found["vdd"] = f"{float(value):g} V"
+    except (KeyError, ValueError, UnitError) as problem:
+        raise DatasheetError(f"condition {key!r} is garbled ({problem})") from None
     samples = re.search(r"3sigma of (\d+) samples", key)
     if samples:
-        parts.append(f"3 sigma of {samples.group(1)} samples")
+        found["samples"] = f"3 sigma of {samples.group(1)} samples"
+    return found
+
+
+def describe(keys):
+    """Conditions of one or more values.csv keys such as 'range_b=1 rcell=2meg temp=70'.
+
+    Keys that differ in their resistance alone are described together.
+    """
+    keys = [keys] if isinstance(keys, str) else list(keys)
+    parsed = [conditions_of(key) for key in keys]
+    rest = [{name: value for name, value in item.items() if name != "rcell"} for item in parsed]
+    if any(item != rest[0] for item in rest):
+        raise DatasheetError(f"conditions {', '.join(keys)} differ in more than the resistance")
+    cells = sorted({item["rcell"] for item in parsed if "rcell" in item})
+    parts = [rest[0][name] for name in ("range",) if name in rest[0]]
+    if cells:
+        texts = [resistance_text(ohms) for ohms in cells]
+        parts.append(texts[0] if len(texts) == 1 else f"{', '.join(texts[:-1])} and {texts[-1]}")
+    parts += [rest[0][name] for name in ("temp", "vdd", "samples") if name in rest[0]]
     return ", ".join(parts)
 
 
@@ -346,7 +368,9 @@ class Characteristic:
     row: str
     parameter: str
     source: str
-    # text for every value of the row together; None gives a line for each of its conditions
+    # one line for every resistance of the row, not one a resistance
+    together: bool = False
+    # fixed conditions of a row that names none
     conditions: str = None
     note: str = ""
     unit: str = None
@@ -366,16 +390,16 @@ CHARACTERISTICS = [
                    note="after 2 us of power-down in INTEGRATE"),
     Characteristic("gain_ratio_a", "Path gain error, mismatch", "core", statistic=True),
     Characteristic("gain_ratio_b", "Path gain error, mismatch", "core", statistic=True),
-    Characteristic("peak_cell_a", "Peak cell voltage, START to DONE", "whole",
-                   conditions="range A, 20, 63 and 200 kOhm", unit="mV", scale=1e3),
-    Characteristic("peak_cell_b", "Peak cell voltage, START to DONE", "whole",
-                   conditions="range B, 200 kOhm, 630 kOhm and 2 MOhm", unit="mV", scale=1e3),
-    Characteristic("peak_cell_whole_run_a", "Peak cell voltage, power-down to DONE", "whole",
-                   conditions="range A, 20, 63 and 200 kOhm", unit="mV", scale=1e3),
-    Characteristic("peak_cell_whole_run_b", "Peak cell voltage, power-down to DONE", "whole",
-                   conditions="range B, 200 kOhm, 630 kOhm and 2 MOhm", unit="mV", scale=1e3),
+    Characteristic("peak_cell_a", "Peak cell voltage, START to DONE", "whole", together=True, unit="mV",
+                   scale=1e3),
+    Characteristic("peak_cell_b", "Peak cell voltage, START to DONE", "whole", together=True, unit="mV",
+                   scale=1e3),
+    Characteristic("peak_cell_whole_run_a", "Peak cell voltage, power-down to DONE", "whole", together=True,
+                   unit="mV", scale=1e3),
+    Characteristic("peak_cell_whole_run_b", "Peak cell voltage, power-down to DONE", "whole", together=True,
+                   unit="mV", scale=1e3),
     Characteristic("peak_cell_supply_ramp", "Peak cell voltage, supply ramp to DONE", "whole",
-                   conditions="range B, 2 MOhm, 10 us ramp to 1.98 V", unit="mV", scale=1e3),
+                   note="10 us supply ramp", unit="mV", scale=1e3),
     Characteristic("clamp_phase_margin", "Clamp loop phase margin", "core", note="cell load", joiner=" "),
     Characteristic("code_noise", "Code noise sigma, estimate from .noise", "model",
                    conditions="range B, 2 MOhm"),
@@ -418,11 +442,13 @@ def characteristic_lines(entries, values, run):
         side = "min" if high is None else "max"
         groups = {}
         for value in own:
-            groups.setdefault(value.key if entry.conditions is None else "", []).append(value)
+            groups.setdefault("" if entry.together else value.key, []).append(value)
         for key, group in groups.items():
             pairs = [(value.corner, value.value) for value in group]
             found = spread(pairs) if entry.statistic else pick(pairs, side)
-            conditions = entry.conditions if entry.conditions is not None else describe(key)
+            conditions = describe(sorted({value.key for value in group}))
+            if entry.conditions:
+                conditions = f"{entry.conditions}, {conditions}" if conditions else entry.conditions
             if entry.note:
                 conditions = f"{conditions}{entry.joiner}{entry.note}" if conditions else entry.note
             corners = sorted({value.corner for value in group}, key=lambda name: CORNERS.index(name)
@@ -664,6 +690,7 @@ PLOTS = {
     "conversion": ROOT / "doc" / "conversion.png",
 }
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+MARKERS = {"tt": "o", "ss": "s", "ff": "^"}
 PLOT_LIMIT_BYTES = 100_000
 
 
@@ -698,11 +725,12 @@ def plot_error(sweeps, points, path, plt):
             own = [row for row in sweeps[corner] if row["range"] == "AB"[range_b]
                    and model_sweep.inside(range_b, row["rcell_ohms"])]
             axes.plot([row["rcell_ohms"] for row in own], [row["error_pct"] for row in own],
-                      color=COLOURS[corner], linewidth=0.9, label=f"model {corner}")
+                      color=COLOURS[corner], linewidth=0.7, label=f"model {corner}")
             marks = [(ohms, point["error_pct"]) for (name, rb, ohms), point in points.items()
                      if name == corner and rb == range_b]
-            axes.plot([mark[0] for mark in marks], [mark[1] for mark in marks], "o", color=COLOURS[corner],
-                      markerfacecolor="none", label=f"transistors {corner}")
+            axes.plot([mark[0] for mark in marks], [mark[1] for mark in marks], MARKERS[corner],
+                      color=COLOURS[corner], markerfacecolor="none", markersize=7, markeredgewidth=1.3,
+                      label=f"transistors {corner}")
         axes.axhline(3, color="black", linewidth=0.8, label="limit")
         axes.axhline(1.5, color="black", linewidth=0.8, linestyle="--", label="stretch")
         axes.set_xscale("log")
@@ -854,7 +882,7 @@ def main(argv):
         for name in arguments.runs or list(RUNS):
             run(name)
     write_document()
-    print(f"make sweep: {(time.monotonic() - started) / 60:.1f} min in all")
+    print(f"sweep: {(time.monotonic() - started) / 60:.1f} min in all")
     return 0
 
 

@@ -168,10 +168,10 @@ def test_characteristics_of_the_case():
     assert "| Code error beyond 1 LSB | range A, 47 kOhm, tt (1.8 V, 27 C) | - | -0.8 | - |" in text
     assert ("| Path gain error, mismatch | range A, 3 sigma of 30 samples, tt (1.8 V, 27 C) | -2.5 | - | 2.6 | % "
             "| -4 to 4 |") in text
-    assert "| range A, 20, 63 and 200 kOhm | 52.8 | 54.7 | 56.1 | mV | at most 120 |" in text
+    assert "| range A, 20 kOhm and 200 kOhm | 52.8 | 54.7 | 56.1 | mV | at most 120 |" in text
     assert "| Clamp loop phase margin | 2 MOhm cell load | 69.2 | 69.9 | 70.6 | deg | at least 55 | extracted |" in text
     assert "| Supply current in power-down | ff (1.98 V, 70 C) | - | - | 0.338 | nA | at most 100 |" in text
-    assert "| range B, 1.2 MOhm |" in text and "range B, 2 MOhm, 10 us ramp" in text
+    assert "| range B, 1.2 MOhm |" in text and "| range B, 2 MOhm, 1.98 V, 10 us supply ramp |" in text
 
 
 def test_describe_conditions():
@@ -179,6 +179,13 @@ def test_describe_conditions():
     assert sweep.describe("range_b=0.0 rcell=47k") == "range A, 47 kOhm"
     assert sweep.describe("pd_pulse=175.3 range_b=0 rcell=47k") == "range A, 47 kOhm"
     assert sweep.describe("range_b=0, 3sigma of 30 samples") == "range A, 3 sigma of 30 samples"
+    assert sweep.describe(["range_b=0 rcell=200k", "range_b=0 rcell=20k", "range_b=0 rcell=63k"]) == \
+        "range A, 20 kOhm, 63 kOhm and 200 kOhm"
+    with pytest.raises(sweep.DatasheetError, match="more than the resistance"):
+        sweep.describe(["range_b=0 rcell=20k", "range_b=1 rcell=200k"])
+    for garbled in ("range_b=2 rcell=47k", "range_b=0 rcell=47", "temp=hot"):
+        with pytest.raises(sweep.DatasheetError, match="garbled"):
+            sweep.describe(garbled)
 
 
 def test_whole_run_missing_names_the_run(tmp_path):

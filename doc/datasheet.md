@@ -64,10 +64,22 @@ cancel between them.
 
 The count is rounded to the nearest clock by a second sample on the falling edge. The fixed
 phases take 176 clocks, PARK about as many clocks as INT needs to fall from VP to the trip, and
-DEINT one clock per code step. An over-range read, the longest, takes about 500 clocks. A typical
-read at 1 MHz, taken from one whole conversion:
+DEINT one clock per code step. An over-range read is the longest, because DEINT then runs its
+full 255 clocks. A typical read at 1 MHz, from one whole conversion:
 
 <!-- sweep conversion begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml convert --corner tt --at range_b=0 --at rcell=47k -j 1 --out build/sweep/convert` of commit d0fd28d-dirty, finished 2026-12-24 04:31. Source: extracted core, schematic bias and drivers.
+
+| Figure | Value | Unit |
+|---|---|---|
+| Conversion time, START edge to DONE | 294.0 | us |
+| Code (ideal) | 82 (81.69) | |
+| Code error beyond 1 LSB | -0.84 | % of reading |
+| Mean supply current, START to DONE | 2.98 | uA |
+| Peak cell voltage, START to DONE | 54.5 | mV |
+| OVER, ERR | 0, 0 | |
+
 <!-- sweep conversion end -->
 
 ![One conversion, INT and BL](conversion.png)
@@ -86,6 +98,33 @@ header instead. The Source column says which applies, and "model" marks a figure
 model.
 
 <!-- sweep characteristics begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `signoff run signoff/daesense.toml` (2026-12-24 04:25). Min and max are taken over the corners tt, ss and ff, typ is tt.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Code error beyond 1 LSB | range A, 20 kOhm | -0.521 | -0.506 | -0.331 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range A, 63 kOhm | -1.55 | -1.55 | -1.32 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range A, 200 kOhm | -4.2 | -4.18 | -4.18 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range B, 200 kOhm | -0.521 | -0.0151 | -0.0151 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range B, 630 kOhm | -1.55 | -1.55 | -1.32 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range B, 2 MOhm | -4.2 | -4.18 | -4.18 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range A, 47 kOhm, tt (1.8 V, 27 C) | - | -0.844 | - | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range B, 1.2 MOhm | -3.11 | -3.11 | -2.14 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | 150 kOhm, read in range A directly after an over-range read in range B | -3.46 | -2.33 | -1.46 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range A, 47 kOhm, after 2 us of power-down in INTEGRATE | -0.987 | -0.844 | -0.827 | % of reading | at most 3 | extracted core, schematic bias and drivers |
+| Path gain error, mismatch | range A, 3 sigma of 30 samples, tt (1.8 V, 27 C) | -2.53 | - | 2.62 | % | -4 to 4 | extracted |
+| Path gain error, mismatch | range B, 3 sigma of 30 samples, tt (1.8 V, 27 C) | -1.48 | - | 1.63 | % | -4 to 4 | extracted |
+| Peak cell voltage, START to DONE | range A, 20 kOhm, 63 kOhm and 200 kOhm | 52.8 | 54.7 | 56.1 | mV | at most 120 | extracted core, schematic bias and drivers |
+| Peak cell voltage, START to DONE | range B, 200 kOhm, 630 kOhm and 2 MOhm | 53.3 | 54.8 | 56.2 | mV | at most 120 | extracted core, schematic bias and drivers |
+| Peak cell voltage, power-down to DONE | range A, 20 kOhm, 63 kOhm and 200 kOhm | 52.8 | 54.7 | 56.1 | mV | at most 120 | extracted core, schematic bias and drivers |
+| Peak cell voltage, power-down to DONE | range B, 200 kOhm, 630 kOhm and 2 MOhm | 53.3 | 54.8 | 56.2 | mV | at most 120 | extracted core, schematic bias and drivers |
+| Peak cell voltage, supply ramp to DONE | range B, 2 MOhm, 1.98 V, 10 us supply ramp | 55.8 | 56 | 56.2 | mV | at most 120 | extracted core, schematic bias and drivers |
+| Clamp loop phase margin | 20 kOhm cell load | 88.9 | 88.9 | 89 | deg | at least 55 | extracted |
+| Clamp loop phase margin | 2 MOhm cell load | 69.2 | 69.9 | 70.6 | deg | at least 55 | extracted |
+| Code noise sigma, estimate from .noise | range B, 2 MOhm | 0.124 | 0.145 | 0.186 | LSB | at most 0.5 | model |
+| Model against transistors, worst code difference | five resistances a range | 0 | 1 | 1 | LSB | at most 2 | model against extracted core, schematic bias and drivers |
+
 <!-- sweep characteristics end -->
 
 ## Transfer and error curves
@@ -103,16 +142,68 @@ and 200 kOhm in range A, ten times those in range B).
 
 ![Code error against resistance](code_error.png)
 
-The error is a sawtooth because the code is an integer. Its peaks are the points where the ideal
-code lies half a code from the nearest integer, and they grow towards the high end of a range,
-where 1 LSB is the larger share of the reading.
+The error curves fall towards the high end of each range because the 1 LSB allowance is a
+larger share of a small reading. The sawtooth on them comes from the integer code (the rounding
+error moves between 0 and half a code as the ideal code passes from one integer to the next) and
+grows there for the same reason.
 
 <!-- sweep model begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit d0fd28d-dirty, finished 2026-12-24 04:15. Source: model, with its parameters from block simulations of the extracted core with schematic bias and drivers.
+
+| Model figure | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Worst code error beyond 1 LSB, range A, 20 to 200 kOhm | -0.1713 | -0.1713 | -0.1518 | % of reading |
+| Worst code error beyond 1 LSB, range B, 200 kOhm to 2 MOhm | -0.2488 | -0.1192 | -0.1192 | % of reading |
+| Code at 20 kOhm, range A | 163 | 192 | 221 |  |
+| Code at 200 kOhm, range A | 16 | 19 | 22 |  |
+| Code at 200 kOhm, range B | 163 | 192 | 220 |  |
+| Code at 2 MOhm, range B | 16 | 19 | 22 |  |
+| Largest mismatch sigma of the code, range A | 0.8952 | 1.252 | 1.619 | LSB |
+| Largest mismatch sigma of the code, range B | 0.5828 | 0.7889 | 1.002 | LSB |
+| OVER set at and below, range A | 12.62 | 15 | 17.15 | kOhm |
+| OVER set at and below, range B | 126.2 | 150 | 171.5 | kOhm |
+| Smallest code above 0, range A | 5 | 7 | 9 |  |
+| Smallest code above 0, range B | 5 | 7 | 9 |  |
+| Code 0 at and above, range A | 522 | 585.7 | 644.7 | kOhm |
+| Code 0 at and above, range B | 5220 | 5971 | 6447 | kOhm |
+
+| Parameter from block simulations | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Reference resistor, simulated (no temperature law) | 50.98 | 59.99 | 68.98 | kOhm |
+| Integrator capacitance | 19 | 21.36 | 23.86 | pF |
+| Comparator falling trip (VT) | 0.38 | 0.4347 | 0.4731 | V |
+| Comparator hysteresis | 14.71 | 14.92 | 15.68 | mV |
+| Comparator delay at the DEINT slope, range A | 210.7 | 416.9 | 557.4 | ns |
+| INT leakage at 0.5 V above the trip | -3.884 | 10.21 | 10.21 | pA |
+| Path gain error, range A, 200 kOhm | 0.09712 | 0.1032 | 0.1301 | % |
+| Path gain error, range B, 2 MOhm | 0.1057 | 0.1378 | 0.2206 | % |
+| Path gain mismatch sigma, range A, 20 kOhm | 0.5477 | 0.651 | 0.7325 | % |
+| Path gain mismatch sigma, range B, 2 MOhm | 0.3635 | 0.4256 | 0.4812 | % |
+
 <!-- sweep model end -->
 
 The ten transistor points of each corner, beside the model's codes:
 
 <!-- sweep agreement begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_agreement --corner tt,ss,ff -j 1 --out build/sweep/model_agreement` of commit d0fd28d-dirty, finished 2026-12-24 04:30. Source: transistor codes from the extracted core, schematic bias and drivers, model codes from the same run's block simulations.
+
+| Range | Cell | Ideal tt | Ideal ss | Ideal ff | Transistors tt | Transistors ss | Transistors ff | Model tt | Model ss | Model ff |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 20 kOhm | 191.97 | 220.73 | 163.15 | 192 | 221 | 163 | 192 | 221 | 163 |
+| A | 36 kOhm | 106.65 | 122.63 | 90.64 | 107 | 123 | 91 | 107 | 123 | 91 |
+| A | 63 kOhm | 60.94 | 70.07 | 51.79 | 61 | 70 | 52 | 61 | 70 | 52 |
+| A | 112 kOhm | 34.28 | 39.42 | 29.13 | 34 | 39 | 29 | 34 | 39 | 29 |
+| A | 200 kOhm | 19.20 | 22.07 | 16.32 | 19 | 22 | 16 | 19 | 22 | 16 |
+| B | 200 kOhm | 191.97 | 220.73 | 163.15 | 191 | 220 | 163 | 192 | 220 | 163 |
+| B | 360 kOhm | 106.65 | 122.63 | 90.64 | 106 | 122 | 90 | 107 | 122 | 91 |
+| B | 630 kOhm | 60.94 | 70.07 | 51.79 | 61 | 70 | 52 | 61 | 70 | 52 |
+| B | 1.12 MOhm | 34.28 | 39.42 | 29.13 | 34 | 39 | 29 | 34 | 39 | 29 |
+| B | 2 MOhm | 19.20 | 22.07 | 16.32 | 19 | 22 | 16 | 19 | 22 | 16 |
+
+The worst difference of a transistor code from the model's is 1 LSB at tt, 0 LSB at ss, 1 LSB at ff, within the specification's 2 LSB.
+
 <!-- sweep agreement end -->
 
 ### Temperature and sheet corners of the reference
@@ -125,6 +216,23 @@ the low, typical and high sheet corners. The other parameters stay those of each
 corner. The highest code must stay below 255, so that the top of a range never reads OVER.
 
 <!-- sweep silicon begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit d0fd28d-dirty, finished 2026-12-24 04:15. Source: model, with Rref from the reference's temperature law and sheet corners, which ngspice drops.
+
+| Resistor corner | Temperature (C) | Rref (kOhm) | Ideal code | Highest model code | At |
+|---|---|---|---|---|---|
+| low | 0 | 54.04 | 172.9 | 173 | tt, range A |
+| low | 27 | 50.76 | 162.4 | 163 | tt, range A |
+| low | 70 | 45.95 | 147.1 | 147 | tt, range A |
+| typical | 0 | 63.81 | 204.2 | 205 | ff, range A |
+| typical | 27 | 59.70 | 191.1 | 191 | tt, range A |
+| typical | 70 | 53.66 | 171.7 | 172 | tt, range A |
+| high | 0 | 73.64 | 235.6 | 236 | tt, range A |
+| high | 27 | 68.64 | 219.6 | 220 | tt, range A |
+| high | 70 | 61.24 | 196.0 | 196 | tt, range A |
+
+The highest code is 236 (ideal 235.6), with the high resistor corner at 0 C and the tt parameters, in range A at 20 kOhm.
+
 <!-- sweep silicon end -->
 
 ## Noise
@@ -139,6 +247,18 @@ are silent in .noise, so their 4kT/R is added by hand. The windows are taken as 
 which counts in full the low-frequency noise that the ratio in fact cancels.
 
 <!-- sweep noise begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit d0fd28d-dirty, finished 2026-12-24 04:15. Source: model, estimate from .noise of the extracted core with schematic bias and drivers.
+
+| Contribution at 2 MOhm, range B | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Signal path, integrate window | 0.03105 | 0.03534 | 0.0392 | LSB |
+| Signal path, de-integrate window | 0.03817 | 0.04172 | 0.04504 | LSB |
+| Cell, 4kT/R added by hand | 0.005637 | 0.006196 | 0.006793 | LSB |
+| Reference, 4kT/R added by hand | 0.001867 | 0.001958 | 0.002094 | LSB |
+| Comparator, two decisions | 0.1133 | 0.134 | 0.176 | LSB |
+| Total | 0.1237 | 0.1449 | 0.186 | LSB |
+
 <!-- sweep noise end -->
 
 ## Power
@@ -149,6 +269,14 @@ IBIAS is opened at the front end, the controller's rail is switched off by a pfe
 header, and the drivers hold BL, the clamp's force node, the clamp gate and INT at VSS.
 
 <!-- sweep power begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `signoff run signoff/daesense.toml` (2026-12-24 04:25). Min and max are taken over the corners tt, ss and ff, typ is tt.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Mean supply current over a conversion | range A, 20 kOhm, tt (1.8 V, 27 C) | - | 3.3 | - | uA | at most 12 | extracted core, schematic bias and drivers |
+| Supply current in power-down | ff (1.98 V, 70 C) | - | - | 0.667 | nA | at most 100 | extracted core, schematic bias and drivers, controller as the kit's cells |
+
 <!-- sweep power end -->
 
 ## Area
@@ -158,6 +286,19 @@ with estimated wire loads, so no figure covers the core as one cell yet, and the
 drivers and the controller are not drawn.
 
 <!-- sweep area begin: written by scripts/sweep.py -->
+
+Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `signoff run signoff/daesense_core.toml` (2026-12-24 02:04). Source: drawn layout.
+
+| Block | Area (um2) |
+|---|---|
+| clamp | 155 |
+| comparator | 1292 |
+| integrator | 12604 |
+| mirror | 10198 |
+| ota | 2081 |
+| reference | 55 |
+| drawn blocks together | 26386 |
+
 <!-- sweep area end -->
 
 ![Drawn blocks](layout.png)
@@ -166,7 +307,7 @@ From left to right: ota, clamp, reference, comparator, mirror and integrator (`m
 
 ## Using the front end
 
-**Start-up.** Hold PD high while the supply and IBIAS come up. After PD and RST_N are both
+**Start-up.** Keep PD high while the supply and IBIAS come up. After PD and RST_N are both
 released, the controller's reset is released two CLK edges later by flip-flops on the always-on
 supply, so the controller's rail is up before its state machine runs.
 
