@@ -48,7 +48,7 @@ LIMITS = (ROOT / "signoff" / "daesense.limits.toml", ROOT / "signoff" / "daesens
 # name: the bench and its values, and the minutes it takes on three cores
 RUNS = {
     "model_sweep": (["model_sweep", "--corner", ",".join(CORNERS)], 6),
-    "model_agreement": (["model_agreement", "--corner", ",".join(CORNERS)], 12),
+    "model_agreement": (["model_agreement", "--corner", ",".join(CORNERS)], 15),
     "convert": (["convert", "--corner", "tt", "--at", "range_b=0", "--at", "rcell=47k"], 1),
 }
 
@@ -694,7 +694,7 @@ MARKERS = {"tt": "o", "ss": "s", "ff": "^"}
 PLOT_LIMIT_BYTES = 100_000
 
 
-def plot_transfer(sweeps, points, path, plt):
+def plot_transfer(sweeps, points, plt):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     rows = sweeps["tt"]
     for range_b, colour in ((0, "tab:blue"), (1, "tab:red")):
@@ -715,10 +715,10 @@ def plot_transfer(sweeps, points, path, plt):
     axes.set_title("Code against cell resistance, tt")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, path, plt)
+    return png(figure, plt)
 
 
-def plot_error(sweeps, points, path, plt):
+def plot_error(sweeps, points, plt):
     figure, panes = plt.subplots(1, 2, figsize=(8, 5), dpi=100, sharey=True)
     for range_b, axes in enumerate(panes):
         for corner in CORNERS:
@@ -743,10 +743,10 @@ def plot_error(sweeps, points, path, plt):
         axes.grid(True, which="both", alpha=0.3)
     panes[0].set_ylabel("Code error beyond 1 LSB (% of reading)")
     panes[1].legend(fontsize=7, loc="lower left")
-    save(figure, path, plt)
+    return png(figure, plt)
 
 
-def plot_conversion(vectors, path, plt):
+def plot_conversion(vectors, plt):
     time_us = vectors["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
     top.plot(time_us, vectors["v(xdut.int)"], color="tab:blue", linewidth=0.9)
@@ -765,10 +765,10 @@ def plot_conversion(vectors, path, plt):
     top.set_title("One conversion, range A, 47 kOhm, tt")
     for axes in (top, bottom):
         axes.grid(True, alpha=0.3)
-    save(figure, path, plt)
+    return png(figure, plt)
 
 
-def save(figure, path, plt):
+def png(figure, plt):
     from PIL import Image
 
     figure.tight_layout()
@@ -778,11 +778,11 @@ def save(figure, path, plt):
 
     # a palette keeps a line plot well under the size limit
     buffer.seek(0)
+    packed = io.BytesIO()
     with Image.open(buffer) as image:
-        image.convert("RGB").quantize(colors=256, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
-    size = path.stat().st_size
-    if size > PLOT_LIMIT_BYTES:
-        raise DatasheetError(f"{shown(path)} is {size} bytes, over {PLOT_LIMIT_BYTES}")
+        image.convert("RGB").quantize(colors=256, method=Image.Quantize.FASTOCTREE).save(packed, "PNG",
+                                                                                         optimize=True)
+    return packed.getvalue()
 
 
 # The document
@@ -851,9 +851,14 @@ def write_document():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    plot_transfer(sweeps, points, PLOTS["transfer"], plt)
-    plot_error(sweeps, points, PLOTS["error"], plt)
-    plot_conversion(vectors, PLOTS["conversion"], plt)
+    images = {"transfer": plot_transfer(sweeps, points, plt), "error": plot_error(sweeps, points, plt),
+              "conversion": plot_conversion(vectors, plt)}
+    for name, data in images.items():
+        if len(data) > PLOT_LIMIT_BYTES:
+            raise DatasheetError(f"{shown(PLOTS[name])} would be {len(data)} bytes, over {PLOT_LIMIT_BYTES}")
+
+    for name, data in images.items():
+        PLOTS[name].write_bytes(data)
     DOCUMENT.write_text(document)
     for path in [DOCUMENT] + list(PLOTS.values()):
         print(f"wrote {shown(path)}")
