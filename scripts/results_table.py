@@ -34,8 +34,17 @@ def netlist(row):
     extracted core."""
     if not row["Worst"]:
         return ""
-    if row["Row"].startswith("Controller"):
+    name = row["Row"]
+    if name.startswith("Controller"):
+        if "slack" in name or "violations" in name:
+            return "routed sky130_fd_sc_hd cells"
         return "RTL"
+    if name.startswith("Code noise"):
+        return "model, from .noise of the extracted core, schematic bias and drivers"
+    if name.startswith("Model against transistors"):
+        return "model against the extracted core, schematic bias and drivers"
+    if name.startswith("Supply current in power-down"):
+        return "extracted core, schematic bias and drivers, controller as kit cells"
     if "model" in row["Status"]:
         return "model"
     if "schematic" in row["Status"]:

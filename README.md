@@ -86,7 +86,7 @@ of its bench is still a schematic, which for the whole front end is the bias and
 
 <!-- results begin: written by scripts/results_table.py -->
 
-Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.toml of commit 1210abd on 2026-12-24, the drawn blocks from their extracted layouts, the bias and drivers as schematic transistors, the controller as RTL in d_cosim.
+Run: signoff run signoff/daesense.toml of commit 3d87f2e and signoff run signoff/daesense_core.toml of commit acc938a, both on 2026-12-24; the drawn blocks from their extracted layouts, the bias and drivers as schematic transistors, the controller as RTL in d_cosim except in the power-down bench, where it is the synthesised kit cells.
 
 | Row | Limit | Figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -100,14 +100,14 @@ Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.tom
 | Peak cell voltage magnitude over a conversion, range B | at most 0.12 | 0.056219 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
 | Clamp loop phase margin, 20 kOhm and 2 MOhm cell loads | at least 55 | 69.188 | deg | ff rcell=2meg | extracted | met |
 | Mean supply current over a conversion, range A, 20 kOhm | at most 12 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic |
-| Supply current in power-down, fast corner, 70 C | at most 100 | 0.33795 | nA | ff | extracted core, schematic bias and drivers | met on the schematic |
-| Code noise sigma at 2 MOhm, model, estimate from .noise | at most 0.5 |  | LSB |  |  | not measured |
-| Model against transistors, five resistances per range, worst code difference | at most 2 |  | LSB |  |  | not measured |
+| Supply current in power-down, fast corner, 70 C | at most 100 | 0.66692 | nA | ff | extracted core, schematic bias and drivers, controller as kit cells | met on the schematic |
+| Code noise sigma at 2 MOhm, model, estimate from .noise | at most 0.5 | 0.18599 | LSB | ss | model, from .noise of the extracted core, schematic bias and drivers | met on the schematic |
+| Model against transistors, five resistances per range, worst code difference | at most 2 | 1 | LSB | tt | model against the extracted core, schematic bias and drivers | met on the schematic |
 | Controller self-checking bench around the front-end model, failed checks | at most 0 | 0 |  | tt | RTL | met |
 | Controller reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | RTL | met |
-| Controller setup slack, slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  | not measured |
-| Controller hold slack, slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  | not measured |
-| Controller routing and antenna violations after the stock flow | at most 0 |  |  |  |  | not measured |
+| Controller setup slack, slow and fast corners, 5% derate, routed | at least 0 | 3.5949 | ns | tt | routed sky130_fd_sc_hd cells | met |
+| Controller hold slack, slow and fast corners, 5% derate, routed | at least 0 | 0.2403 | ns | tt | routed sky130_fd_sc_hd cells | met |
+| Controller routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | routed sky130_fd_sc_hd cells | met |
 | code_error_a_stretch | at most 1.5 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
 | code_error_b_stretch | at most 1.5 | -0.015057 | % of reading beyond 1 LSB | tt range_b=1 rcell=200k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
 | supply_current_stretch | at most 6 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
