@@ -113,7 +113,9 @@ def run(corner, folder, worker_count):
     logic = logic_copy(folder)
     slots = threading.BoundedSemaphore(worker_count)
     with ThreadPoolExecutor(max_workers=worker_count + 1) as pool:
-        parameters = pool.submit(measure, corner, folder / "parameters", worker_count=worker_count, slots=slots)
+        # The model's code needs no mismatch draws; they only spread it.
+        parameters = pool.submit(measure, corner, folder / "parameters", samples=0,
+                                 worker_count=worker_count, slots=slots)
         jobs = {(range_b, ohms): pool.submit(transistor_code, corner, range_b, ohms,
                                              folder / f"convert_{label(range_b, ohms)}", logic, cells, slots)
                 for range_b, ohms in POINTS}
@@ -133,7 +135,6 @@ def run(corner, folder, worker_count):
         lines += [f"code_{name} = {transistor['code']:.0f}",
                   f"model_{name} = {model.code}",
                   f"model_count_{name} = {model.count:.4f}",
-                  f"model_sigma_lsb_{name} = {model.sigma_lsb:.4f}",
                   f"difference_{name} = {transistor['code'] - model.code:.0f}"]
     worst_name, worst = worst_difference(rows)
     lines.append(f"worst_lsb = {abs(worst):.0f}")

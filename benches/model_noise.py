@@ -16,7 +16,8 @@ def main():
     try:
         if not folder or not Path(folder).is_dir():
             raise ParameterError("SIGNOFF_DIR is not set to a folder")
-        _, figures = measure(Corner.from_environment(), Path(folder) / "parameters")
+        # the mismatch draws give the model's spread, which the noise estimate does not use
+        _, figures = measure(Corner.from_environment(), Path(folder) / "parameters", samples=0)
     except (ParameterError, SimulationError, OSError, ValueError) as problem:
         print(f"model_noise failed: {problem}", file=sys.stderr)
         return 1
