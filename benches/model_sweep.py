@@ -23,8 +23,8 @@ STEPS_ABOVE = 108
 
 SWEEP_COLUMNS = ["rcell_ohms", "range", "ideal", "code", "over", "count", "error_pct", "sigma_lsb"]
 
-# res_xhigh_po in silicon: the low, typical and high sheet corners at the ends and middle of the
-# temperature range
+# res_xhigh_po in silicon: the low, typical and high sheet corners at both ends of the
+# temperature range and at 27 C
 SILICON_CORNERS = {"low": -1, "typical": 0, "high": 1}
 SILICON_TEMPERATURES = (0.0, 27.0, 70.0)
 SILICON_COLUMNS = ["resistor", "temp_c", "rref_ohms", "range", "rcell_ohms", "ideal", "code", "over"]

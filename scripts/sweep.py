@@ -86,6 +86,7 @@ def run(name):
     words = command(name)
     print(f"{' '.join(words)}  (about {RUNS[name][1]} min)", flush=True)
     started = time.monotonic()
+    revision = commit()
 
     # the record of an earlier run goes first, so that a failed run leaves none to write from
     record = read_record()
@@ -106,7 +107,7 @@ def run(name):
     if process.returncode != 0 or any(line.startswith("SIGNOFF ERROR") for line in lines):
         raise DatasheetError(f"{name}: signoff sim failed after {seconds:.0f} s, see {shown(log)}")
     record[name] = {"command": " ".join(words), "finished": datetime.now().strftime("%Y-%m-%d %H:%M"),
-                    "seconds": round(seconds), "commit": commit()}
+                    "seconds": round(seconds), "commit": revision}
     (OUT / "runs.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"{name}: done in {seconds / 60:.1f} min", flush=True)
 

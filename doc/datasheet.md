@@ -69,7 +69,7 @@ full 255 clocks. A typical read at 1 MHz, from one whole conversion:
 
 <!-- sweep conversion begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from `signoff sim benches/sweep.toml convert --corner tt --at range_b=0 --at rcell=47k -j 1 --out build/sweep/convert` of commit d0fd28d-dirty, finished 2026-12-24 04:31. Source: extracted core, schematic bias and drivers.
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml convert --corner tt --at range_b=0 --at rcell=47k -j 1 --out build/sweep/convert` of commit 7a8f9bd, finished 2026-12-24 04:58. Source: extracted core, schematic bias and drivers.
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -149,7 +149,7 @@ grows there for the same reason.
 
 <!-- sweep model begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit d0fd28d-dirty, finished 2026-12-24 04:15. Source: model, with its parameters from block simulations of the extracted core with schematic bias and drivers.
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit acc938a, finished 2026-12-24 04:43. Source: model, with its parameters from block simulations of the extracted core with schematic bias and drivers.
 
 | Model figure | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -187,7 +187,7 @@ The ten transistor points of each corner, beside the model's codes:
 
 <!-- sweep agreement begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_agreement --corner tt,ss,ff -j 1 --out build/sweep/model_agreement` of commit d0fd28d-dirty, finished 2026-12-24 04:30. Source: transistor codes from the extracted core, schematic bias and drivers, model codes from the same run's block simulations.
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_agreement --corner tt,ss,ff -j 1 --out build/sweep/model_agreement` of commit 7a8f9bd, finished 2026-12-24 04:57. Source: transistor codes from the extracted core, schematic bias and drivers, model codes from the same run's block simulations.
 
 | Range | Cell | Ideal tt | Ideal ss | Ideal ff | Transistors tt | Transistors ss | Transistors ff | Model tt | Model ss | Model ff |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -217,7 +217,7 @@ corner. The highest code must stay below 255, so that the top of a range never r
 
 <!-- sweep silicon begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit d0fd28d-dirty, finished 2026-12-24 04:15. Source: model, with Rref from the reference's temperature law and sheet corners, which ngspice drops.
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit acc938a, finished 2026-12-24 04:43. Source: model, with Rref from the reference's temperature law and sheet corners, which ngspice drops.
 
 | Resistor corner | Temperature (C) | Rref (kOhm) | Ideal code | Highest model code | At |
 |---|---|---|---|---|---|
@@ -248,7 +248,7 @@ which counts in full the low-frequency noise that the ratio in fact cancels.
 
 <!-- sweep noise begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit d0fd28d-dirty, finished 2026-12-24 04:15. Source: model, estimate from .noise of the extracted core with schematic bias and drivers.
+Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit acc938a, finished 2026-12-24 04:43. Source: model, estimate from .noise of the extracted core with schematic bias and drivers.
 
 | Contribution at 2 MOhm, range B | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -287,7 +287,7 @@ drivers and the controller are not drawn.
 
 <!-- sweep area begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `signoff run signoff/daesense_core.toml` (2026-12-24 02:04). Source: drawn layout.
+Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `signoff run signoff/daesense_core.toml` (2026-12-24 04:50). Source: drawn layout.
 
 | Block | Area (um2) |
 |---|---|
