@@ -122,6 +122,10 @@ Run: signoff run signoff/daesense.toml of commit 3d87f2e and signoff run signoff
 
 <!-- results end -->
 
+The datasheet, `doc/datasheet.md`, gives every parameter as minimum, typical and maximum over
+the corners, the transfer and error curves from the model and the transistors, the noise, the
+power and the use of the front end.
+
 ## Getting started
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a run
@@ -157,7 +161,7 @@ controller's d_cosim library and the drawn core from source, runs `make test`, r
 | `make layout-png` | `doc/layout.png` from that GDS, through KLayout |
 | `make pex` | convert at the six code-error resistances and the clamp loop at 20 kOhm and 2 MOhm, at typical, with the drawn blocks extracted |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives beyond the sign-off corners, outside CI; writes `doc/crossings.md` |
-| `make sweep` | not built yet; it stops with a message |
+| `make sweep` | the parameter bench and the model over both ranges at tt, ss and ff, the ten transistor points a corner and one conversion's waveforms (`scripts/sweep.py`, outside CI), then the datasheet's tables and plots; `python3 scripts/sweep.py --doc` writes them again from the last runs without simulating |
 
 R takes a unit: `47k`, `1.2M` (passed to ngspice as `1.2meg`, since ngspice reads M as milli) or
 `500ohm`. A value without a unit, an unknown range or an unknown corner stops with a message
@@ -283,7 +287,7 @@ installed, so it is not run.
 | `scripts/` | the controller's flow, synthesis and timing scripts, the testbench's value writer, and the generators of the crossings table, the results table, the sweep and the pictures |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`daesense.toml` for the whole front end, `daesense_core.toml` for the drawn core), the copied locked limits and the pending list |
-| `doc/` | the design review and the design failures met |
+| `doc/` | the datasheet (`datasheet.md`, with its plots), the design review, the design failures met and the crossings table |
 
 The cell model follows "Design and Application of Sequential Logic Circuits Based on
 Memristors" (a master's thesis of Anhui Polytechnic University, in Chinese), section 2.3,

@@ -53,6 +53,10 @@ an observer that divides DONE by the supply in the netlist, so its threshold is 
 **Measure results read as figures.** A `meas` line prints `name = value`, which the sign-off tool
 reads as a figure. clamp_loop sends its measure output to /dev/null and prints only its figures.
 
+**A figure line cut short.** signoff sim's summary line of model_agreement ends with "and 21
+more", so the datasheet can't be written from it. The sweep reads each run folder's command.log
+and post.log instead.
+
 ## Range mirror and comparator
 
 **Current does not scale with width.** A single W=2 L=8 PMOS carried 124 nA where 200 nA was
