@@ -141,26 +141,34 @@ def read_number(text, what):
     return value
 
 
-def read_sweep(path):
-    """Rows of one corner's sweep.csv, each range complete on the sweep's own grid."""
+def csv_records(path, columns):
+    """(where, record) for each line of a sweep CSV with exactly these columns."""
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run make sweep")
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != model_sweep.SWEEP_COLUMNS:
-            raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {model_sweep.SWEEP_COLUMNS}")
-        rows = []
+        if reader.fieldnames != columns:
+            raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {columns}")
+        records = []
         for number, raw in enumerate(reader, start=2):
             where = f"{path}, line {number}"
             if None in raw.values() or None in raw:
                 raise DatasheetError(f"{where}: wrong number of fields")
-            if raw["range"] not in ("A", "B"):
-                raise DatasheetError(f"{where}: range {raw['range']!r}")
-            row = {key: read_number(raw[key], f"{where}, {key}") for key in model_sweep.SWEEP_COLUMNS if key != "range"}
-            row["range"] = raw["range"]
-            if row["code"] != int(row["code"]) or not 0 <= row["code"] <= 255 or row["over"] not in (0, 1):
-                raise DatasheetError(f"{where}: code {raw['code']} and OVER {raw['over']} are not a converter's")
-            rows.append(row)
+            records.append((where, raw))
+    return records
+
+
+def read_sweep(path):
+    """Rows of one corner's sweep.csv, each range complete on the sweep's own grid."""
+    rows = []
+    for where, raw in csv_records(path, model_sweep.SWEEP_COLUMNS):
+        if raw["range"] not in ("A", "B"):
+            raise DatasheetError(f"{where}: range {raw['range']!r}")
+        row = {key: read_number(raw[key], f"{where}, {key}") for key in model_sweep.SWEEP_COLUMNS if key != "range"}
+        row["range"] = raw["range"]
+        if row["code"] != int(row["code"]) or not 0 <= row["code"] <= 255 or row["over"] not in (0, 1):
+            raise DatasheetError(f"{where}: code {raw['code']} and OVER {raw['over']} are not a converter's")
+        rows.append(row)
     for range_b in (0, 1):
         expected = model_sweep.grid(range_b)
         found = [row["rcell_ohms"] for row in rows if row["range"] == "AB"[range_b]]
@@ -171,21 +179,12 @@ def read_sweep(path):
 
 
 def read_silicon(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; run make sweep")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != model_sweep.SILICON_COLUMNS:
-            raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {model_sweep.SILICON_COLUMNS}")
-        rows = []
-        for number, raw in enumerate(reader, start=2):
-            where = f"{path}, line {number}"
-            if None in raw.values() or None in raw:
-                raise DatasheetError(f"{where}: wrong number of fields")
-            row = {key: read_number(raw[key], f"{where}, {key}")
-                   for key in ("temp_c", "rref_ohms", "rcell_ohms", "ideal", "code", "over")}
-            row.update(resistor=raw["resistor"], range=raw["range"])
-            rows.append(row)
+    rows = []
+    for where, raw in csv_records(path, model_sweep.SILICON_COLUMNS):
+        row = {key: read_number(raw[key], f"{where}, {key}")
+               for key in ("temp_c", "rref_ohms", "rcell_ohms", "ideal", "code", "over")}
+        row.update(resistor=raw["resistor"], range=raw["range"])
+        rows.append(row)
     wanted = {(resistor, temperature, name) for resistor in model_sweep.SILICON_CORNERS
               for temperature in model_sweep.SILICON_TEMPERATURES for name in "AB"}
     found = {(row["resistor"], row["temp_c"], row["range"]) for row in rows}
