@@ -297,9 +297,12 @@ equations (2-27) to (2-31).
 
 These are benchmarks of single runs on this machine (8 cores), not timed tests. One conversion
 transient (`make sim RANGE=A R=47k`, tt, one single-threaded ngspice run that stops after DONE)
-takes about 35 s of wall time. The whole `signoff run signoff/daesense.toml` above, with its 34
-conversions and 3 back-to-back pairs as parallel single-threaded runs on the extracted core,
-took about 4 min 40 s, and `signoff run signoff/daesense_core.toml`, with its two planted
-faults, about 20 s (5 min 3 s for both). `make pex` took 2 min 4 s and `make crossings` about
-20 minutes on 4 cores. A whole CI run in a fresh clone (`bash .ci/run`, commit a7d50e7) took
-355 s, and prints its time on its last line.
+takes about 35 s of wall time. In the clean-clone CI run of commit d5ce3c2 (`bash .ci/run`, with
+`DAESENSE_WORKERS=3`), `signoff run signoff/daesense.toml` took 811 s for its rows and 330 s for
+its two planted faults, and `signoff run signoff/daesense_core.toml` about a minute; the whole CI
+run took 1240 s and prints its time on its last line. In single runs with `signoff sim`,
+power_down with the controller as kit cells (one single-threaded transient) took about 6
+minutes, model_agreement about 3 minutes a corner on 4 workers, and the stock flow of logic_flow
+about 100 s on 3 cores.
+`make sweep` took 21 minutes on 3 cores, `make pex` 2 min 4 s and `make crossings` about 20
+minutes on 4 cores.
