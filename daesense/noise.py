@@ -126,12 +126,6 @@ def _render(name, header, netlist, **values):
     return deck
 
 
-def _figure(found, name, folder):
-    if name not in found:
-        raise NoiseError(f"{folder}: the run printed no {name}")
-    return found[name]
-
-
 def simulate(header, netlist, folder, temperature, rcell=2e6, range_b=1, init=INIT) -> NoiseRun:
     """.noise of both phases of the signal path, of the comparator and of the two resistors."""
     folder = Path(folder)
@@ -140,8 +134,7 @@ def simulate(header, netlist, folder, temperature, rcell=2e6, range_b=1, init=IN
     for phase, integrate in (("integrate", 1), ("deintegrate", 0)):
         where = folder / phase
         deck = _render("noise_path.sp", header, netlist, rcell=rcell, range_b=range_b, integrate=integrate)
-        found = figures(run_deck(deck, where, init=init))
-        currents[phase] = _figure(found, "path_current", where)
+        currents[phase] = figures(run_deck(deck, where, init=init), ["path_current"])["path_current"]
         spectra[phase] = read_spectrum(where / "noise.raw")
 
     where = folder / "comparator"
@@ -150,10 +143,11 @@ def simulate(header, netlist, folder, temperature, rcell=2e6, range_b=1, init=IN
     comparator_output = read_spectrum(where / "noise.raw", "onoise_spectrum")
 
     where = folder / "resistors"
-    found = figures(run_deck(_render("noise_resistors.sp", header, netlist, rcell=rcell), where, init=init))
+    found = figures(run_deck(_render("noise_resistors.sp", header, netlist, rcell=rcell), where, init=init),
+                    ["reference_volts", "cell_volts"])
     kelvin = temperature + 273.15
-    reference_volts = _figure(found, "reference_volts", where)
-    cell_volts = _figure(found, "cell_volts", where)
+    reference_volts = found["reference_volts"]
+    cell_volts = found["cell_volts"]
     reference_ohms = reference_volts / 0.833e-6
     cell_ohms = cell_volts / (0.05 / rcell)
     reference_silent = thermal_silent(read_spectrum(where / "reference.raw"), reference_ohms, kelvin,

@@ -5,6 +5,7 @@ import os
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import nullcontext
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -13,7 +14,7 @@ import numpy as np
 from . import ROOT, noise
 from .model import (DESIGN, HOLD_CLOCKS, INTEGRATE_CLOCKS, READ_VOLTAGE, SETTLE_CELL_CLOCKS,
                     SETTLE_REF_CLOCKS, Parameters, RangePath, ideal_code, range_factor)
-from .spice import OSDI, read_raw, run_deck
+from .spice import OSDI, SimulationError, figures, read_raw, run_deck
 
 # The blocks are wired by this fixture, never by the core netlist, and simulated with the header
 # and cell netlist that the sign-off tool hands to a command bench.
@@ -224,18 +225,12 @@ def gains_deck(corner, header=None):
                 CELLS[0][0])
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
 def printed_values(log, names):
     """name = value lines of a log for every name asked; a missing or unreadable one fails."""
-    values = {}
-    for name, value in re.findall(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", log, re.MULTILINE):
-        values[name.lower()] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ParameterError(f"the run printed no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
-    return {name: values[name] for name in names}
+    try:
+        return figures(log, names)
+    except SimulationError as problem:
+        raise ParameterError(str(problem)) from None
 
 
 def op_names():
@@ -279,19 +274,8 @@ def gains(values, vdd):
 
 def simulate(deck_text, folder, slots=None, tolerate=()):
     """One ngspice run, waiting for a free core when slots (a semaphore) is given."""
-    with slots or _NO_LIMIT:
+    with slots or nullcontext():
         return run_deck(deck_text, folder, init=INIT, timeout=1800, tolerate=tolerate)
-
-
-class _Unlimited:
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        return False
-
-
-_NO_LIMIT = _Unlimited()
 
 
 # The kit's res_xhigh_po can overflow its body expression while gmin stepping searches the

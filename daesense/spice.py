@@ -42,12 +42,20 @@ def run_deck(deck: str, folder: Path, osdi=(OSDI,), timeout=600, init=(), check=
     return log
 
 
-def figures(log: str) -> dict:
-    """Every 'name = number' line of a log."""
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def figures(log: str, names=None) -> dict:
+    """Every 'name = number' line of a log, or exactly the names asked for, each one present."""
     found = {}
-    for name, value in re.findall(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+    for name, value in re.findall(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", log, re.MULTILINE):
         found[name.lower()] = float(value)
-    return found
+    if names is None:
+        return found
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the run printed no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
+    return {name: found[name] for name in names}
 
 
 def read_raw(path) -> dict:
