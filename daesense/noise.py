@@ -6,11 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT
-from .spice import OSDI, SimulationError, figures, read_raw, run_deck
+from .spice import SimulationError, figures, read_raw, run_deck
 
 BOLTZMANN = 1.380649e-23
 DECKS = ROOT / "benches" / "model"
-INIT = ("set ngbehavior=hsa", "set num_threads=1")
 
 # ngspice has no periodic noise analysis and its devices are silent in transient, so the
 # spectra come from .noise at the operating point of each phase, from 1 Hz up.
@@ -126,15 +125,18 @@ def _render(name, header, netlist, **values):
     return deck
 
 
-def simulate(header, netlist, folder, temperature, rcell=2e6, range_b=1, init=INIT) -> NoiseRun:
-    """.noise of both phases of the signal path, of the comparator and of the two resistors."""
+def simulate(path_decks, header, netlist, folder, temperature, rcell, init) -> NoiseRun:
+    """.noise of both phases of the signal path, of the comparator and of the two resistors.
+
+    path_decks holds the decks of the integrate and de-integrate phases, each printing
+    path_current and writing the current noise into INT to noise.raw.
+    """
     folder = Path(folder)
     spectra = {}
     currents = {}
-    for phase, integrate in (("integrate", 1), ("deintegrate", 0)):
+    for phase in ("integrate", "deintegrate"):
         where = folder / phase
-        deck = _render("noise_path.sp", header, netlist, rcell=rcell, range_b=range_b, integrate=integrate)
-        currents[phase] = figures(run_deck(deck, where, init=init), ["path_current"])["path_current"]
+        currents[phase] = figures(run_deck(path_decks[phase], where, init=init), ["path_current"])["path_current"]
         spectra[phase] = read_spectrum(where / "noise.raw")
 
     where = folder / "comparator"

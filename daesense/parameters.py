@@ -194,13 +194,20 @@ OP_VALUES = {
 }
 
 
+def held_inputs(state, range_b, vdd):
+    """Sources that hold the logic inputs of the fixture in one controller state."""
+    lines = ["* logic inputs, held"]
+    for name in LOGIC_INPUTS:
+        level = state.get(name, 0) if name != "rb" else range_b
+        lines.append(f"vl_{name} l_{name}_src 0 {level * vdd:g}")
+        lines.append(f"rl_{name} l_{name}_src l_{name} 1k")
+    return lines
+
+
 def gains_deck(corner, header=None):
     """Operating points of the clamp loop and mirror, one alter apart, so all share one draw."""
     points = operating_points()
-    lines = ["* logic inputs, held"]
-    for name in LOGIC_INPUTS:
-        lines.append(f"vl_{name} l_{name}_src 0 0")
-        lines.append(f"rl_{name} l_{name}_src l_{name} 1k")
+    lines = held_inputs({}, 0, corner.vdd)
     lines += [
         "* INT held above the trip reference by a bench source",
         "ehold int_trip 0 vt 0 1",
@@ -223,6 +230,30 @@ def gains_deck(corner, header=None):
     lines += [".endc"]
     return deck("model parameters: mirror gains", header or corner.header, corner.netlist, "\n".join(lines),
                 CELLS[0][0])
+
+
+def noise_path_deck(corner, state, range_b, rcell):
+    """.noise of the current into INT, held just above the trip, in one phase's state."""
+    lines = held_inputs(state, range_b, corner.vdd) + [
+        "* INT held 25 mV above the trip; the current into it is read as a voltage on sense.",
+        "* The source is set from VT's level but is not tied to VT, whose noise would otherwise",
+        "* drive the integrator's 20 pF.",
+        "vhold int 0 dc 0.45 ac 1",
+        "hsense sense 0 vhold 1",
+        ".control",
+        "op",
+        "let level = v(vt) + 0.025",
+        "set level = \"$&level\"",
+        "alter vhold dc = $level",
+        "op",
+        "let path_current = i(vhold)",
+        "print path_current",
+        "noise v(sense) vhold dec 20 1 100meg",
+        "setplot previous",
+        "write noise.raw frequency onoise_spectrum",
+        ".endc",
+    ]
+    return deck("model parameters: path noise", corner.header, corner.netlist, "\n".join(lines), rcell)
 
 
 def printed_values(log, names):
@@ -650,8 +681,10 @@ def measure(corner, folder, samples=MISMATCH_SAMPLES, worker_count=None, slots=N
     def noise_run():
         with slots:
             try:
-                return noise.simulate(corner.header, corner.netlist, folder / "noise", corner.temperature,
-                                      rcell=NOISE_CELL, range_b=1, init=INIT)
+                path_decks = {"integrate": noise_path_deck(corner, CELL_PATH, 1, NOISE_CELL),
+                              "deintegrate": noise_path_deck(corner, REFERENCE_PATH, 1, NOISE_CELL)}
+                return noise.simulate(path_decks, corner.header, corner.netlist, folder / "noise",
+                                      corner.temperature, rcell=NOISE_CELL, init=INIT)
             except noise.NoiseError as problem:
                 raise ParameterError(str(problem)) from None
 

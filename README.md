@@ -250,7 +250,7 @@ noise analysis. Three command benches use it, each in its own run folder:
 
 The code noise is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient. `daesense/noise.py` takes the current noise into INT at the
-operating point of each phase (`benches/model/noise_path.sp`), weights it by the 64-clock
+operating point of each phase (the parameter bench's fixture with INT held), weights it by the 64-clock
 integrate window and by a de-integrate window as long as the code, adds the comparator's
 input-referred noise for each of its two decisions (`benches/model/noise_comparator.sp`), and
 adds 4kT/R for the reference resistor and the cell, both of which are silent in .noise

@@ -226,6 +226,13 @@ searched the operating point with the reference deselected and floating, then co
 one error line is tolerated in the gains runs, and every value of every operating point is
 checked against its design instead.
 
+**VT's noise on a held INT.** The path noise first ran in the parameter bench's fixture with
+INT held at VT plus 25 mV by a controlled source, as the gain operating points hold it. VT's
+own noise then drove the integrator's 20 pF through that source and read as current noise into
+INT, about eight times the real figure (0.285 against 0.035 LSB in the integrate window at tt).
+The noise decks now set the holding source from VT's level after an operating point, from
+ground, so VT's noise stays out of it.
+
 ## Logic flow
 
 **A bound that counted the output delay.** The first SDC gave rev_int the 900 ns output delay of
