@@ -221,8 +221,9 @@ inactive, so the controller's rail is back before its state machine runs.
 
 In the power_down bench the controller is the synthesised netlist of kit cells, with the two
 release flip-flops on the always-on supply and every other cell behind the header. PD holds the
-release flip-flops' clock high, because clocked through power-down those two alone draw about
-80 nA at ff and 70 C. Every other bench runs the controller's RTL through d_cosim.
+release flip-flops' clock high, because clocked through power-down the bench read 99.46 nA at
+ff and 70 C, nearly all of it those two flip-flops (`signoff sim signoff/daesense.toml power_down
+--corner ff` before the change, extracted core, schematic bias and drivers, kit cells). Every other bench runs the controller's RTL through d_cosim.
 
 ## Model
 

@@ -328,8 +328,9 @@ right, and no recovery step is needed.
 
 **Choosing the range.** The two ranges meet at 200 kOhm, where range A reads about 19 and range
 B about 192. An unknown cell is best read in range B first and read again in range A when OVER is
-set. For example, a 150 kOhm cell reads OVER in range B and about 26 in range A, and a 47 kOhm cell
-about 82 in range A. A code below about 19 in range A means the cell is above 200 kOhm and is
+set. For example, a 150 kOhm cell (ideal 25.6 at typical) reads OVER in range B and then reads
+within the code error limit in range A (the over-range row of the characteristics, from the
+whole sign-off run), and a 47 kOhm cell reads 82 in range A (the conversion above). A code below about 19 in range A means the cell is above 200 kOhm and is
 resolved better in range B.
 
 **Smallest code.** PARK leaves INT at the comparator's falling trip, a hysteresis below its

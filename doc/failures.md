@@ -229,9 +229,19 @@ checked against its design instead.
 **VT's noise on a held INT.** The path noise first ran in the parameter bench's fixture with
 INT held at VT plus 25 mV by a controlled source, as the gain operating points hold it. VT's
 own noise then drove the integrator's 20 pF through that source and read as current noise into
-INT, about eight times the real figure (0.285 against 0.035 LSB in the integrate window at tt).
+INT, about eight times the real figure (0.285 against 0.035 LSB in the integrate window, from
+`signoff sim signoff/daesense.toml model_noise --corner tt`, model on the extracted core).
 The noise decks now set the holding source from VT's level after an operating point, from
 ground, so VT's noise stays out of it.
+
+**A .noise run that aborted.** The first path noise deck named the read-bias source as the noise
+input while it had no AC value. ngspice warned, and then its noise analysis stopped with "Too
+many iterations without convergence" and wrote no spectrum. The input source now carries ac 1.
+
+**A noise plot under another name.** After a dc sweep with a meas in the same control block,
+the comparator's noise spectrum was not in the plot noise1 that the deck asked for, and the
+write found nothing. The decks now take the plot before the integrated-noise one (setplot
+previous) right after each noise analysis.
 
 ## Logic flow
 
