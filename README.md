@@ -301,7 +301,11 @@ transient (`make sim RANGE=A R=47k`, tt, one single-threaded ngspice run that st
 takes about 35 s of wall time. In the clean-clone CI run of commit d5ce3c2 (`bash .ci/run`, with
 `DAESENSE_WORKERS=3`), `signoff run signoff/daesense.toml` took 811 s for its rows and 330 s for
 its two planted faults, and `signoff run signoff/daesense_core.toml` about a minute; the whole CI
-run took 1240 s and prints its time on its last line. In single runs with `signoff sim`,
+run took 1240 s and prints its time on its last line. In the clean-clone CI run of commit f210a16, where
+since d5ce3c2 only the model benches, their readers and the docs had changed, the same steps took 1276 s, 632 s and
+about a minute, and the whole run 2019 s; `make sim RANGE=A R=47k` in that clone took 108 s
+against the 35 s above, so timings here vary by up to three times and are only a guide.
+In single runs with `signoff sim`,
 power_down with the controller as kit cells (one single-threaded transient) took about 6
 minutes, model_agreement about 3 minutes a corner on 4 workers, and the stock flow of logic_flow
 about 100 s on 3 cores.
