@@ -119,11 +119,8 @@ def run(corner, folder, worker_count):
         jobs = {(range_b, ohms): pool.submit(transistor_code, corner, range_b, ohms,
                                              folder / f"convert_{label(range_b, ohms)}", logic, cells, slots)
                 for range_b, ohms in POINTS}
-        parameters, figures = parameters.result()
+        parameters, _ = parameters.result()
         measured = {point: job.result() for point, job in jobs.items()}
-    (folder / "parameters").mkdir(exist_ok=True)
-    (folder / "parameters" / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n"
-                                                             for name, value in figures.items()))
 
     rows = []
     lines = []

@@ -138,8 +138,6 @@ def main():
         if not str(folder) or not folder.is_dir():
             raise SweepError("SIGNOFF_DIR is not set to a folder")
         parameters, figures = measure(Corner.from_environment(), folder / "parameters")
-        (folder / "parameters" / "figures.txt").write_text(
-            "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
         rows = sweep_rows(parameters)
         silicon = silicon_rows(parameters)
         write_csv(folder / "sweep.csv", SWEEP_COLUMNS, rows)

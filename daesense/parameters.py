@@ -648,8 +648,9 @@ def _run_raw(deck_text, folder, name, slots):
 def measure(corner, folder, samples=MISMATCH_SAMPLES, worker_count=None, slots=None):
     """Parameters of the model at this corner, from block simulations in folder.
 
-    Returns the Parameters and the figures that the parameter bench prints. slots, a semaphore,
-    bounds the ngspice runs when other work shares the cores; without it, worker_count does.
+    Returns the Parameters and the figures that the parameter bench prints, which it also writes
+    to figures.txt in folder. slots, a semaphore, bounds the ngspice runs when other work shares
+    the cores; without it, worker_count does.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -711,6 +712,8 @@ def measure(corner, folder, samples=MISMATCH_SAMPLES, worker_count=None, slots=N
         raise ParameterError(str(problem)) from None
     figures.update({name if name == "code_noise_lsb" else f"noise_{name}": value
                     for name, value in estimate.items()})
+    # the figures stay beside the runs that made them, where scripts/sweep.py reads them
+    (folder / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return replace(parameters, code_noise_lsb=estimate["code_noise_lsb"]), figures
 
 
