@@ -144,9 +144,11 @@ is listed in ``signoff/pending`` with its figure.
    * - 19
      - power_down_current is met with the controller as d_cosim, which leaks nothing.
      - minor
-     - The README says so beside the figure until the synthesised controller's cells stand
-       behind the header in the power_down bench.
-     - The note beside power_down_current in the README.
+     - The synthesised controller's kit cells stand behind the header in the power_down bench,
+       and the note that the README carried beside the figure until then is gone.
+     - Row power_down_current at ff, 1.98 V and 70 C with the controller as the kit's cells:
+       0.667 nA in the clean-clone CI run of commit a76ba5f (extracted core, schematic bias and
+       drivers).
    * - 20
      - The release flip-flops of finding 14 stay clocked through power-down. With the
        controller as the kit's cells, power_down read 99.46 nA at ff, 1.98 V and 70 C, of a
@@ -154,5 +156,7 @@ is listed in ``signoff/pending`` with its figure.
      - serious
      - PD holds their clock high (clk or pd), so the fall of PD makes no edge and the release
        still takes two clock edges.
-     - power_down at ff with the kit's cells: 0.67 nA. The controller bench and reset test
-       pass unchanged, and the logic flow times the gated clock (setup 3.59 ns, hold 0.24 ns).
+     - power_down at ff with the kit's cells: 0.667 nA. The controller bench and reset test
+       pass unchanged, and the logic flow times the gated clock on the routed kit cells (setup
+       3.59 ns, hold 0.24 ns). All three figures are from the clean-clone CI run of commit
+       a76ba5f.

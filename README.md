@@ -53,7 +53,8 @@ leaf cell with the schematic's ports, so every bench can take the blocks it need
 loop can still be broken at the clamp gate between the OTA and the clamp. The assembly of the
 blocks (`spice/daesense_core.sp`) is still a netlist, with estimated wire loads on the nets
 between them. The reference resistor is drawn too, so that the core's loop bench runs on drawn
-cells alone.
+cells alone. The areas below are those of the drawn layout, from `signoff run
+signoff/daesense_core.toml` in the clean-clone CI run of commit a76ba5f.
 
 | Block | Area (um2) | Arrangement |
 |---|---|---|
@@ -206,7 +207,9 @@ trip within 64 clocks, and the conversion then ends at once with code 0. Every c
 PRECHARGE and PARK, so a read directly after an over-range read is right.
 
 PARK leaves INT at the comparator's falling trip, below its rising trip by the hysteresis (14.7
-to 15.7 mV over the corners on a 2 mV/us ramp, as model_parameters measures it), so the smallest
+to 15.7 mV over the corners on a 2 mV/us ramp, from the parameter bench on the extracted core
+with schematic bias and drivers, in the model_sweep run of commit acc938a that the datasheet's
+model table names), so the smallest
 readings never lift CMP and read 0. In range B at typical a 6 MOhm cell reads 6 (ideal 6.40) and
 a 7 MOhm cell reads 6 (ideal 5.48), while 8 MOhm (ideal 4.80), 12 and 15 MOhm read 0. A reading
 below about 5 LSB therefore reads 0, as an open bitline does. No point of the specified ranges
