@@ -238,17 +238,11 @@ def read_values(path, run):
     if not path.is_file():
         raise DatasheetError(f"{shown(path)} is missing; "
                              f"the datasheet needs the whole run, {run}")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
-            raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected row, where, value, unit, netlist")
-        values = []
-        for number, raw in enumerate(reader, start=2):
-            if None in raw.values() or None in raw:
-                raise DatasheetError(f"{path}, line {number}: wrong number of fields")
-            corner, _, key = raw["where"].partition(" ")
-            values.append(Value(raw["row"], corner, key.strip(),
-                                read_number(raw["value"], f"{path}, line {number}"), raw["unit"], raw["netlist"]))
+    values = []
+    for where, raw in csv_records(path, ["row", "where", "value", "unit", "netlist"]):
+        corner, _, key = raw["where"].partition(" ")
+        values.append(Value(raw["row"], corner, key.strip(), read_number(raw["value"], where), raw["unit"],
+                            raw["netlist"]))
     return values
 
 
