@@ -4,10 +4,11 @@ RANGE ?=
 R ?=
 CORNER ?= tt
 TEMP ?=
+CELL ?= 0
 
 OSDI := build/models/memristor.osdi
 
-.PHONY: all build models sim mismatch crossings test layout extract layout-png pex sweep signoff clean
+.PHONY: all build models sim scan mismatch crossings test layout extract layout-png pex sweep signoff clean
 
 all: build
 
@@ -22,7 +23,10 @@ $(OSDI): models/memristor.va
 include rtl/logic.mk
 
 sim: build
-	@$(PYTHON) -m daesense.cli sim --range "$(RANGE)" --r "$(R)" --corner "$(CORNER)" --temp "$(TEMP)"
+	@$(PYTHON) -m daesense.cli sim --range "$(RANGE)" --r "$(R)" --corner "$(CORNER)" --temp "$(TEMP)" --cell "$(CELL)"
+
+scan: build
+	@$(PYTHON) -m daesense.cli scan --range "$(RANGE)" --r "$(R)" --corner "$(CORNER)" --temp "$(TEMP)"
 
 mismatch: build
 	@$(PYTHON) -m daesense.cli mismatch --range "$(RANGE)"
@@ -42,7 +46,7 @@ signoff: build
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-DRAWN := ota clamp mirror integrator comparator reference
+DRAWN := ota clamp column mirror integrator comparator reference
 LAYOUT := $(DRAWN:%=build/layout/daesense_%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/daesense_%.spice)
 

@@ -9,6 +9,14 @@ vrst rst_src 0 pwl(0 0 10.6u 0 10.61u {vdd})
 vstart start_src 0 pwl(0 0 20.6u 0 20.61u {vdd} 21.6u {vdd} 21.61u 0 520.6u 0 520.61u {vdd} 521.6u {vdd} 521.61u 0)
 vrange range_src 0 pwl(0 {vdd} 500u {vdd} 500.01u 0)
 
+* a single read of cell 0, its neighbours 20 kOhm, its own register shown
+.param rcell0={rcell} rcell1=20k rcell2=20k rcell3=20k
+vscan scan_src 0 0
+vcell0 cell0_src 0 0
+vcell1 cell1_src 0 0
+vraddr0 raddr0_src 0 0
+vraddr1 raddr1_src 0 0
+
 * a copy of the reference resistor held at the read bias gives the ideal code
 xreference_copy rf_copy 0 daesense_reference
 vrf_copy rf_copy 0 0.05

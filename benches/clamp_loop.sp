@@ -3,8 +3,10 @@ clamp_loop: clamp loop gain by bidirectional injection at the clamp gate
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/daesense_ota.sp
 .include spice/daesense_clamp.sp
+.include spice/daesense_column.sp
 .include spice/daesense_reference.sp
 .include spice/daesense_mirror.sp
+.include benches/include/bitline.sp
 
 * supply, read bias, amplifier bias
 vdd vdd 0 {vdd}
@@ -17,18 +19,34 @@ xota vdd 0 vread s out ib_ota daesense_ota
 vprobe out g dc 0 ac 0
 iprobe 0 g dc 0 ac 0
 
-* cell selected, pull-downs open
-xclamp 0 g d bl rf s sel_cell sel_ref gate_low bl_low x_low daesense_clamp
+* cell 0 selected through the column, its neighbours held low with 20 kOhm cells
+xclamp 0 g d x rf s sel_ref gate_low x_low daesense_clamp
+xcolumn 0 x s blf0 bls0 blf1 bls1 blf2 bls2 blf3 bls3 sel_cell0 sel_cell1 sel_cell2 sel_cell3
++ bl_low0 bl_low1 bl_low2 bl_low3 daesense_column
 xreference rf 0 daesense_reference
-rcell bl 0 {rcell}
-cbl bl 0 0.5p
+xbitline0 blf0 bls0 bl0 bench_bitline
+xbitline1 blf1 bls1 bl1 bench_bitline
+xbitline2 blf2 bls2 bl2 bench_bitline
+xbitline3 blf3 bls3 bl3 bench_bitline
+rcell0 bl0 0 {rcell}
+rcell1 bl1 0 20k
+rcell2 bl2 0 20k
+rcell3 bl3 0 20k
 
 * wire load estimates between the blocks, as in the core
 cw_s s 0 20f
 cw_g g 0 10f
 cw_d d 0 20f
 cw_rf rf 0 30f
-cw_bl bl 0 20f
+cw_x x 0 20f
+cw_blf0 blf0 0 10f
+cw_bls0 bls0 0 10f
+cw_blf1 blf1 0 10f
+cw_bls1 bls1 0 10f
+cw_blf2 blf2 0 10f
+cw_bls2 bls2 0 10f
+cw_blf3 blf3 0 10f
+cw_bls3 bls3 0 10f
 
 * range mirror in range A, output steered to the dump
 xmirror vdd 0 d int dump ib_mirror rb rb_b po_int po_int_b po_nin po_nin_b
@@ -39,10 +57,16 @@ vdump dump 0 0.4
 
 * control levels through driver-like source impedance
 vhigh high 0 {vdd}
-rsel_cell high sel_cell 1k
+rsel_cell0 high sel_cell0 1k
+rsel_cell1 sel_cell1 0 1k
+rsel_cell2 sel_cell2 0 1k
+rsel_cell3 sel_cell3 0 1k
 rsel_ref sel_ref 0 1k
 rgate_low gate_low 0 1k
-rbl_low bl_low 0 1k
+rbl_low0 bl_low0 0 1k
+rbl_low1 high bl_low1 1k
+rbl_low2 high bl_low2 1k
+rbl_low3 high bl_low3 1k
 rx_low x_low 0 1k
 rrb rb 0 1k
 rrb_b high rb_b 1k

@@ -1,7 +1,12 @@
-convert: one whole conversion from power-down
-.param vdd=1.8 range_b=0 rcell=47k supply_ramp=0 pd_pulse=0
+convert: one whole conversion of one cell of the column from power-down
+.param vdd=1.8 range_b=0 rcell=47k cell=0 supply_ramp=0 pd_pulse=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/frontend.sp
+
+* the cell read holds rcell, its three neighbours 20 kOhm
+.param rcell_read={rcell}
+.param rcell0={cell == 0 ? rcell_read : 20e3} rcell1={cell == 1 ? rcell_read : 20e3}
+.param rcell2={cell == 2 ? rcell_read : 20e3} rcell3={cell == 3 ? rcell_read : 20e3}
 
 * Power-down until 5 us, reset until 10.6 us, START over the rising edge at 21 us. A pd_pulse
 * (in us) adds 2 us of power-down there with RST_N high, and a second START 6 clocks later.
@@ -14,16 +19,26 @@ vstart start_src 0 pwl(0 0 20.6u 0 20.61u {vdd} 21.6u {vdd} 21.61u 0
 + {restart_at - 0.4u} 0 {restart_at - 0.39u} {vdd} {restart_at + 0.6u} {vdd} {restart_at + 0.61u} 0)
 vrange range_src 0 {range_b * vdd}
 
+* a single read of the cell, its own register shown
+.param cell_bit0={cell - 2 * floor(cell / 2)} cell_bit1={floor(cell / 2)}
+vscan scan_src 0 0
+vcell0 cell0_src 0 {cell_bit0 * vdd}
+vcell1 cell1_src 0 {cell_bit1 * vdd}
+vraddr0 raddr0_src 0 {cell_bit0 * vdd}
+vraddr1 raddr1_src 0 {cell_bit1 * vdd}
+
 * a copy of the reference resistor held at the read bias gives the ideal code
 xreference_copy rf_copy 0 daesense_reference
 vrf_copy rf_copy 0 0.05
 
-* The run stops about 1.6 us after DONE rises, seen through a slow observer.
-bobserve done_norm 0 v=v(done)/{vdd}
+* The run stops about 1.6 us after DONE rises, seen through a slow observer. DONE is high
+* before the START that counts, so the observer looks only from a clock after it.
+.param observe_from={pd_pulse > 0 ? restart_at + 1e-6 : 22e-6}
+bobserve done_norm 0 v=u(time - {observe_from}) * v(done) / {vdd}
 robserve done_norm done_slow 1meg
 cobserve done_slow 0 1p
 
-.save v(bl) i(vdd) v(xdut.int) v(xdut.cmp) v(xdut.po_int) v(xdut.rev_int) i(vrf_copy)
+.save v(bl0) v(bl1) v(bl2) v(bl3) i(vdd) v(xdut.int) v(xdut.cmp) v(xdut.po_int) v(xdut.rev_int) i(vrf_copy)
 .save v(start) v(done_slow) v(done) v(over) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control

@@ -25,6 +25,7 @@ CONVERT = ROOT / "benches" / "convert.sp"
 FRONTEND = ROOT / "benches" / "include" / "frontend.sp"
 LOGIC = ROOT / "spice" / "daesense_logic.sp"
 COSIM = ROOT / "build" / "logic" / "daesense_ctrl_cosim.so"
+BENCH_INCLUDE = re.compile(r"^\.include\s+(benches/\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 CELL_INCLUDE = re.compile(r"^\.include\s+spice/(daesense\w*)\.sp\s*$", re.MULTILINE | re.IGNORECASE)
 
 
@@ -59,14 +60,25 @@ def frontend_text(netlist, logic, cells):
             return f".include {logic}"
         return f".include {ROOT / 'spice' / (cell + '.sp')}"
 
-    return CELL_INCLUDE.sub(include, text)
+    return inline_bench_includes(CELL_INCLUDE.sub(include, text))
+
+
+def inline_bench_includes(text):
+    """The text with every .include of a file under benches/ replaced by that file's own text."""
+    def inline(match):
+        path = ROOT / match.group(1)
+        if not path.is_file():
+            raise AgreementError(f"{match.group(1)} is missing")
+        return inline_bench_includes(path.read_text())
+
+    return BENCH_INCLUDE.sub(inline, text)
 
 
 def convert_deck(corner, range_b, ohms, logic, cells):
     """benches/convert.sp at this corner and cell, on the given cell netlist."""
     text = CONVERT.read_text()
     text = _replace_once(r"^\.lib\s+.*$", f".include {corner.header}", text, CONVERT.name)
-    parameters = f".param vdd={corner.vdd:g} range_b={range_b} rcell={spice_resistance(ohms)} supply_ramp=0 pd_pulse=0"
+    parameters = f".param vdd={corner.vdd:g} range_b={range_b} rcell={spice_resistance(ohms)} cell=0 supply_ramp=0 pd_pulse=0"
     text = _replace_once(r"^\.param\s+vdd=.*$", parameters, text, CONVERT.name)
     frontend = frontend_text(corner.netlist, logic, cells)
     return _replace_once(r"^\.include\s+benches/include/frontend\.sp\s*$", lambda _: frontend, text, CONVERT.name)

@@ -8,8 +8,16 @@ vrst rst_src 0 {vdd}
 vstart start_src 0 pwl(0 0 20.6u 0 20.61u {vdd} 21.6u {vdd} 21.61u 0)
 vrange range_src 0 0
 
+* a single read of cell 0, its neighbours 20 kOhm, its own register shown
+.param rcell0={rcell} rcell1=20k rcell2=20k rcell3=20k
+vscan scan_src 0 0
+vcell0 cell0_src 0 0
+vcell1 cell1_src 0 0
+vraddr0 raddr0_src 0 0
+vraddr1 raddr1_src 0 0
+
 .save i(vdd) v(xdut.xlogic.vddl)
-.save v(xdut.l_sel_cell) v(xdut.l_sel_ref) v(xdut.l_gate_low) v(xdut.l_po_int) v(xdut.l_po_nin)
+.save v(xdut.l_sel_cell0) v(xdut.l_sel_cell1) v(xdut.l_sel_cell2) v(xdut.l_sel_cell3) v(xdut.l_sel_ref) v(xdut.l_gate_low) v(xdut.l_po_int) v(xdut.l_po_nin)
 .save v(xdut.l_po_dump) v(xdut.l_rev_int) v(xdut.l_rev_hold) v(xdut.l_pre) v(xdut.l_rb)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .save v(done) v(over) v(err)
@@ -26,7 +34,7 @@ let idd_na = -idd_mean * 1e9
 * current is not printed.
 let window = time ge 50u
 let output_high = 0
-foreach node xdut.l_sel_cell xdut.l_sel_ref xdut.l_gate_low xdut.l_po_int xdut.l_po_nin xdut.l_po_dump xdut.l_rev_int xdut.l_rev_hold xdut.l_pre xdut.l_rb code0 code1 code2 code3 code4 code5 code6 code7 done over err
+foreach node xdut.l_sel_cell0 xdut.l_sel_cell1 xdut.l_sel_cell2 xdut.l_sel_cell3 xdut.l_sel_ref xdut.l_gate_low xdut.l_po_int xdut.l_po_nin xdut.l_po_dump xdut.l_rev_int xdut.l_rev_hold xdut.l_pre xdut.l_rb code0 code1 code2 code3 code4 code5 code6 code7 done over err
   let level = vecmax(v($node) * window)
   if level gt output_high
     let output_high = level

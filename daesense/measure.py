@@ -1,7 +1,8 @@
-"""Figures of the convert and back_to_back benches, read from their raw files.
+"""Figures of the convert, back_to_back and scan benches, read from their raw files.
 
 Run by the sign-off tool after each run (post), in the project root, with the run's folder in
-SIGNOFF_DIR and its parameters in SIGNOFF_RCELL, SIGNOFF_RANGE_B and SIGNOFF_VDD.
+SIGNOFF_DIR and its parameters in SIGNOFF_RCELL (SIGNOFF_RCELL0 to 3 for a scan),
+SIGNOFF_RANGE_B, SIGNOFF_VDD and, when a row gives it, SIGNOFF_CELL.
 """
 
 import argparse
@@ -16,6 +17,15 @@ from .spice import SimulationError, read_raw
 from .units import UnitError, parse_resistance
 
 CLOCK_PERIOD = 1e-6
+CELLS = 4
+
+# scan: cell ranges (ends with 1 % tolerance), an open cell, and the settling allowed after a
+# bitline is deselected
+RANGES = {0: (20e3, 200e3), 1: (200e3, 2e6)}
+RANGE_TOLERANCE = 0.01
+OPEN_OHMS = 100e6
+FULL_SCALE = 255
+DESELECT_SETTLING = 100e-9
 
 # back_to_back: both reads are sampled after their DONE, the reference copy between them
 FIRST_SAMPLE = 515e-6
@@ -97,9 +107,20 @@ def _conversion_span(time, start, done, vdd):
     return np.ceil(starts[-1] / CLOCK_PERIOD - 1e-3) * CLOCK_PERIOD, finished[0]
 
 
-def measure_conversion(vectors, rcell, range_b, vdd):
+def check_cell(text):
+    """Cell number 0 to 3 from an option or SIGNOFF_CELL, which may spell it as 2.0."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"cell {text!r}: give 0, 1, 2 or 3") from None
+    if value not in range(CELLS):
+        raise MeasurementError(f"cell {text!r}: the column has cells 0, 1, 2 and 3")
+    return int(value)
+
+
+def measure_conversion(vectors, rcell, range_b, vdd, cell=0):
     time = _time(vectors)
-    bitline = _vector(vectors, "v(bl)")
+    bitline = _vector(vectors, f"v(bl{check_cell(cell)})")
     integrator = _vector(vectors, "v(xdut.int)")
     supply = -_vector(vectors, "i(vdd)")
     reference = _vector(vectors, "i(vrf_copy)")
@@ -171,6 +192,118 @@ def measure_back_to_back(vectors, rcell, vdd):
     }
 
 
+def _address(vectors, vdd):
+    """RADDR at every point, or -1 where a bit is between the levels."""
+    address = np.zeros(_vector(vectors, "v(raddr0)").size, dtype=int)
+    valid = np.ones(address.size, dtype=bool)
+    for position in range(2):
+        level = _vector(vectors, f"v(raddr{position})")
+        valid &= (level <= 0.2 * vdd) | (level >= 0.8 * vdd)
+        address |= (level > 0.5 * vdd).astype(int) << position
+    return np.where(valid, address, -1)
+
+
+def _address_windows(time, address, after):
+    """(address, start, end) of each whole RADDR window that opens after a time.
+
+    Windows shorter than half a clock are dropped, because RADDR passes through a third value
+    for a few ns where both bits change at once.
+    """
+    bounds = np.concatenate(([0], np.flatnonzero(np.diff(address)) + 1, [address.size]))
+    windows = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        # cut by the ends of the run, or mid-rail
+        if first == 0 or last == address.size or address[first] < 0:
+            continue
+        begin, end = time[first], time[last - 1]
+        if begin >= after and end - begin >= CLOCK_PERIOD / 2:
+            windows.append((int(address[first]), begin, end))
+    return windows
+
+
+def in_range(rcell, range_b):
+    low, high = RANGES[int(range_b)]
+    return low * (1 - RANGE_TOLERANCE) <= rcell <= high * (1 + RANGE_TOLERANCE)
+
+
+def _flags_missed(rcell, ideal, range_b, code, over, err):
+    if ideal >= FULL_SCALE:
+        return (code, over, err) != (FULL_SCALE, 1, 0)
+    if rcell >= OPEN_OHMS:
+        return (code, over, err) != (0, 0, 0)
+    if in_range(rcell, range_b):
+        return (over, err) != (0, 0)
+    return False
+
+
+def _bitline_peaks(vectors, time, span, vdd):
+    """Largest bitline magnitude while selected, and while deselected and settled, over the cells."""
+    selected_peaks, unselected_peaks = [], []
+    for cell in range(CELLS):
+        bitline = np.abs(_vector(vectors, f"v(bl{cell})"))
+        selected = _vector(vectors, f"v(xdut.sel_cell{cell})") > vdd / 2
+        if not np.any(selected & span):
+            raise MeasurementError(f"cell {cell} is never selected between START and DONE")
+        selected_peaks.append(np.max(bitline[selected & span]))
+
+        # time since the select last fell, endless before its first fall
+        falls = time[np.flatnonzero(selected[:-1] & ~selected[1:]) + 1]
+        previous = np.searchsorted(falls, time, side="right") - 1
+        since = np.where(previous >= 0, time - falls[np.maximum(previous, 0)], np.inf)
+        settled = span & ~selected & (since >= DESELECT_SETTLING)
+        if np.any(settled):
+            unselected_peaks.append(np.max(bitline[settled]))
+    if not unselected_peaks:
+        raise MeasurementError("no bitline is ever deselected and settled between START and DONE")
+    return float(max(selected_peaks)), float(max(unselected_peaks))
+
+
+def measure_scan(vectors, rcells, range_b, vdd):
+    """Four conversions of one scan, each register read back through RADDR after DONE."""
+    time = _time(vectors)
+    done = _vector(vectors, "v(done)")
+    start_time, done_time = _conversion_span(time, _vector(vectors, "v(start)"), done, vdd)
+    rref = _reference_ohms(time, _vector(vectors, "i(vrf_copy)"), (time[-1] / 2, time[-1]))
+
+    # registers, each from the middle of the first window that names it
+    windows = _address_windows(time, _address(vectors, vdd), done_time)
+    registers = []
+    for cell in range(CELLS):
+        named = [(begin, end) for address, begin, end in windows if address == cell]
+        if not named:
+            raise MeasurementError(f"RADDR never names cell {cell} for a whole window after DONE rises")
+        begin, end = named[0]
+        index = min(np.searchsorted(time, (begin + end) / 2), time.size - 1)
+        if not _logic(done[index], vdd, "done"):
+            raise MeasurementError(f"DONE fell again before the register of cell {cell} was read")
+        registers.append((_code_at(vectors, index, vdd), _logic(_vector(vectors, "v(over)")[index], vdd, "over"),
+                          _logic(_vector(vectors, "v(err)")[index], vdd, "err")))
+
+    ideals = [ideal_code(rref, rcell, range_b) for rcell in rcells]
+    errors = [error_pct(code, ideal) for (code, _, _), ideal, rcell in zip(registers, ideals, rcells)
+              if in_range(rcell, range_b)]
+    if not errors:
+        low, high = RANGES[int(range_b)]
+        raise MeasurementError(f"no cell lies in range {'AB'[int(range_b)]} ({low / 1e3:g} kOhm to "
+                               f"{high / 1e3:g} kOhm), so the scan has no code error")
+    misses = sum(_flags_missed(rcell, ideal, range_b, *register)
+                 for rcell, ideal, register in zip(rcells, ideals, registers))
+    selected_peak, unselected_peak = _bitline_peaks(vectors, time, (time >= start_time) & (time <= done_time), vdd)
+
+    codes, overs, errs = zip(*registers)
+    result = {}
+    for name, values in (("code", codes), ("ideal", ideals), ("over", overs), ("err", errs)):
+        result |= {f"{name}{cell}": value for cell, value in enumerate(values)}
+    return result | {
+        "error_pct": max(errors),
+        "flag_misses": misses,
+        "peak_selected_v": selected_peak,
+        "peak_unselected_v": unselected_peak,
+        "rref_kohm": rref / 1e3,
+        "scan_us": (done_time - start_time) * 1e6,
+    }
+
+
 def _environment(name, given):
     if given is not None:
         return given
@@ -180,26 +313,38 @@ def _environment(name, given):
     return value
 
 
+def _range_b(given):
+    range_b = float(_environment("SIGNOFF_RANGE_B", given))
+    if range_b not in (0.0, 1.0):
+        raise MeasurementError(f"range_b is {range_b:g}; it must be 0 or 1")
+    return range_b
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m daesense.measure")
-    parser.add_argument("bench", choices=["convert", "back_to_back"])
+    parser.add_argument("bench", choices=["convert", "back_to_back", "scan"])
     parser.add_argument("--raw", help="raw file (default: $SIGNOFF_DIR/BENCH.raw)")
     parser.add_argument("--rcell", help="cell resistance with its unit, e.g. 47k or 1.2M")
+    parser.add_argument("--cell", help="convert: the cell read, 0 to 3 (default $SIGNOFF_CELL, else 0)")
+    for cell in range(CELLS):
+        parser.add_argument(f"--rcell{cell}", help=f"scan: resistance of cell {cell} with its unit")
     parser.add_argument("--range-b", choices=["0", "1"])
     parser.add_argument("--vdd", type=float)
     arguments = parser.parse_args(argv)
     try:
         raw = arguments.raw or Path(_environment("SIGNOFF_DIR", None)) / f"{arguments.bench}.raw"
-        rcell = parse_resistance(_environment("SIGNOFF_RCELL", arguments.rcell))
         vdd = float(_environment("SIGNOFF_VDD", arguments.vdd))
-        vectors = read_raw(raw)
-        if arguments.bench == "back_to_back":
-            result = measure_back_to_back(vectors, rcell, vdd)
+        if arguments.bench == "scan":
+            rcells = [parse_resistance(_environment(f"SIGNOFF_RCELL{cell}", getattr(arguments, f"rcell{cell}")))
+                      for cell in range(CELLS)]
+            result = measure_scan(read_raw(raw), rcells, _range_b(arguments.range_b), vdd)
+        elif arguments.bench == "back_to_back":
+            rcell = parse_resistance(_environment("SIGNOFF_RCELL", arguments.rcell))
+            result = measure_back_to_back(read_raw(raw), rcell, vdd)
         else:
-            range_b = float(_environment("SIGNOFF_RANGE_B", arguments.range_b))
-            if range_b not in (0.0, 1.0):
-                raise MeasurementError(f"range_b is {range_b:g}; it must be 0 or 1")
-            result = measure_conversion(vectors, rcell, range_b, vdd)
+            rcell = parse_resistance(_environment("SIGNOFF_RCELL", arguments.rcell))
+            cell = check_cell(arguments.cell if arguments.cell is not None else os.environ.get("SIGNOFF_CELL", "0"))
+            result = measure_conversion(read_raw(raw), rcell, _range_b(arguments.range_b), vdd, cell)
     except (MeasurementError, SimulationError, UnitError, ValueError) as problem:
         print(f"{arguments.bench} measurement failed: {problem}", file=sys.stderr)
         return 1

@@ -74,6 +74,10 @@ class RangePath:
     settle_seconds: float = 0.0
     # mismatch sigma of the path gain ratio, (cell current, sigma)
     gain_ratio_sigma: tuple = ()
+    # current that the clamp carries beyond its load, through the open switches and pull-downs
+    # on x and s: with the cell on it, (cell current, amps), and with Rref on it, (level, amps)
+    cell_leakage: tuple = ()
+    reference_leakage: tuple = ()
 
 
 def _design_path(range_b):
@@ -151,6 +155,13 @@ def interpolate(points, x, logarithmic=False):
     return ys[-1]
 
 
+def clamp_reference(path, reference_amps, level):
+    """The clamp's current with Rref on it: Rref's and the leakage beside it."""
+    if not path.reference_leakage:
+        return reference_amps
+    return reference_amps + interpolate(path.reference_leakage, level)
+
+
 def controller_code(fall_seconds, clock_seconds):
     """CODE and OVER for a comparator fall this long after the clock edge that starts DEINT.
 
@@ -196,7 +207,8 @@ def convert(rcell, range_b, parameters=DESIGN):
 
     # INTEGRATE: the output branch carries the cell path's gain at this current onto INT
     cell_gain = interpolate(path.cell_gains, cell_amps, logarithmic=True)
-    integrated = INTEGRATE_CLOCKS * clock * cell_amps * cell_gain
+    cell_leak = interpolate(path.cell_leakage, cell_amps, logarithmic=True) if path.cell_leakage else 0.0
+    integrated = INTEGRATE_CLOCKS * clock * (cell_amps + cell_leak) * cell_gain
     integrated_volts = integrated / path.integrate_farads
 
     # leakage and the phase edges while INT floats from the PARK trip to DEINT
@@ -208,7 +220,7 @@ def convert(rcell, range_b, parameters=DESIGN):
 
     # PARK: INT falls from VP at the reference slope and stops one comparator delay past the trip
     park_level = (p.precharge_volts - p.trip_volts) / 2
-    park_slope = (reference_amps * interpolate(path.reference_gains, park_level)
+    park_slope = (clamp_reference(path, reference_amps, park_level) * interpolate(path.reference_gains, park_level)
                   - interpolate(p.int_leakage, park_level)) / path.deint_farads
     park_undershoot = park_slope * path.park_delay_seconds
 
@@ -216,7 +228,8 @@ def convert(rcell, range_b, parameters=DESIGN):
     start = integrated_volts + floating_volts - park_undershoot
     deint_level = max(start, 0.0) / 2
     reference_gain = interpolate(path.reference_gains, deint_level)
-    deint_slope = (reference_amps * reference_gain - interpolate(p.int_leakage, deint_level)) / path.deint_farads
+    deint_clamp = clamp_reference(path, reference_amps, deint_level)
+    deint_slope = (deint_clamp * reference_gain - interpolate(p.int_leakage, deint_level)) / path.deint_farads
 
     # CMP rose only if INT passed the rising trip, a hysteresis above the falling one
     if start <= p.hysteresis_volts:
@@ -233,12 +246,13 @@ def convert(rcell, range_b, parameters=DESIGN):
     # terms: each factor of the ratio in turn, then the offsets
     bias = cell_amps * rcell / (reference_amps * p.rref_ohms)
     gain_ratio = cell_gain / (k * reference_gain)
+    clamp_leak = (1 + cell_leak / cell_amps) / (deint_clamp / reference_amps)
     capacitance = path.deint_farads / path.integrate_farads
-    slope_leak = reference_amps * reference_gain / (reference_amps * reference_gain
-                                                   - interpolate(p.int_leakage, deint_level))
+    slope_leak = deint_clamp * reference_gain / (deint_clamp * reference_gain
+                                                 - interpolate(p.int_leakage, deint_level))
     terms = {"ideal": ideal}
     value = ideal
-    for name, factor in (("read bias", bias), ("path gain ratio", gain_ratio),
+    for name, factor in (("read bias", bias), ("path gain ratio", gain_ratio), ("clamp leakage", clamp_leak),
                          ("capacitance", capacitance), ("leakage in slope", slope_leak)):
         terms[name] = value * (factor - 1)
         value *= factor

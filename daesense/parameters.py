@@ -25,6 +25,7 @@ BLOCKS = {
     "daesense_bias": "mos",
     "daesense_ota": "mos",
     "daesense_clamp": "mos",
+    "daesense_column": "mos",
     "daesense_reference": "res_xhigh_po",
     "daesense_mirror": "mos",
     "daesense_integrator": "mos",
@@ -185,7 +186,9 @@ OP_VALUES = {
     "i_int": "i(vhold)",
     "i_cell": "i(vbl_probe)",
     "i_ref": "i(vrf_probe)",
-    "v_cell": "v(bl)",
+    "i_clamp": "i(vd_probe)",
+    "i_column": "i(vx_probe)",
+    "v_cell": "v(bl0)",
     "v_ref": "v(rf)",
     "v_trip": "v(vt)",
     "v_pre": "v(vp)",
@@ -222,7 +225,7 @@ def gains_deck(corner, header=None):
             level = point.state.get(name, 0) if name != "rb" else point.range_b
             lines.append(f"alter vl_{name} dc={level * corner.vdd:g}")
         lines.append(f"alter vhold dc={point.level:.6g}")
-        lines.append(f"alter ncell rread={point.rcell:g}")
+        lines.append(f"alter ncell0 rread={point.rcell:g}")
         lines.append("op")
         for key, expression in OP_VALUES.items():
             lines.append(f"let {point.name}_{key} = {expression}")
@@ -291,13 +294,21 @@ def gains(values, vdd):
                                  "out of range")
         if abs(value["v_int"] - value["v_trip"] - point.level) > 1e-3:
             raise ParameterError(f"{point.name}: INT is not at its held level")
-        gain = value["i_int"] / load_amps
+        # What the clamp carries beyond its load is the leakage of the open switches and
+        # pull-downs on x and s; the gain is the mirror's, from the clamp's current.
+        leak_amps = value["i_clamp"] - load_amps
+        column_amps = value["i_column"] - (value["i_cell"] if on_cell else 0.0)
+        if abs(leak_amps) > 0.05 * abs(load_amps):
+            raise ParameterError(f"{point.name}: the clamp carries {value['i_clamp'] * 1e9:.3f} nA for a load of "
+                                 f"{load_amps * 1e9:.3f} nA")
+        gain = value["i_int"] / value["i_clamp"]
         nominal = -1 / 16 if point.state is REFERENCE_PATH else k / 16
         if gain * nominal <= 0:
             raise ParameterError(f"{point.name}: INT current {value['i_int'] * 1e9:.2f} nA has the wrong sign")
         if abs(gain / nominal - 1) > 0.3:
             raise ParameterError(f"{point.name}: gain {gain:.5f} is far from {nominal:.5f}")
         result[point.name] = {"gain": abs(gain), "load_amps": load_amps, "load_volts": load_volts,
+                              "leak_amps": leak_amps, "column_amps": column_amps,
                               "trip": value["v_trip"], "precharge": value["v_pre"], "level": point.level,
                               "copy_ohms": -0.05 / value["i_copy"], "rcell": point.rcell, "range_b": point.range_b}
     return result
@@ -670,9 +681,9 @@ def measure(corner, folder, samples=MISMATCH_SAMPLES, worker_count=None, slots=N
         schedule = Schedule.plan(range_b, reference["trip"], reference["precharge"], reference["load_amps"])
         vectors = _run_raw(sequence_deck(corner, schedule), folder / f"sequence_{tag}", "sequence.raw", slots)
         cell = points[f"cell_{tag}{CELLS[range_b].index(SEQUENCE_CELL[range_b])}"]
-        integrate_amps = cell["load_amps"] * cell["gain"]
+        integrate_amps = (cell["load_amps"] + cell["leak_amps"]) * cell["gain"]
         level = ideal_code(DESIGN.rref_ohms, SEQUENCE_CELL[range_b], range_b) * NOMINAL_LSB_VOLTS / 2
-        deint_amps = reference["load_amps"] * _line(
+        deint_amps = (reference["load_amps"] + reference["leak_amps"]) * _line(
             [(points[f"ref_{tag}{index}"]["level"], points[f"ref_{tag}{index}"]["gain"]) for index in (0, 1)], level)
         return sequence_figures(vectors, schedule, corner.vdd, integrate_amps, deint_amps)
 
@@ -728,8 +739,8 @@ def assemble(points, sequences, int_leakage, draws, netlists=None):
         seq = sequences[range_b]
         cells = [points[f"cell_{tag}{index}"] for index in range(len(CELLS[range_b]))]
         cell_gains = tuple((cell["load_amps"], cell["gain"]) for cell in cells)
-        reference_gains = tuple((points[f"ref_{tag}{index}"]["level"], points[f"ref_{tag}{index}"]["gain"])
-                                for index in range(len(REFERENCE_LEVELS)))
+        references = [points[f"ref_{tag}{index}"] for index in range(len(REFERENCE_LEVELS))]
+        reference_gains = tuple((point["level"], point["gain"]) for point in references)
         sigma = ()
         if draws:
             spread = [float(np.std([draw[(range_b, index)] for draw in draws], ddof=1)) if len(draws) > 1 else 0.0
@@ -746,12 +757,17 @@ def assemble(points, sequences, int_leakage, draws, netlists=None):
             settle_residual=seq["settle_residual"],
             settle_seconds=seq["settle_seconds"],
             gain_ratio_sigma=sigma,
+            cell_leakage=tuple((cell["load_amps"], cell["leak_amps"]) for cell in cells),
+            reference_leakage=tuple((point["level"], point["leak_amps"]) for point in references),
         )
         for index, rcell in enumerate(CELLS[range_b]):
             label = f"{tag}_{_label(rcell)}"
             figures[f"gain_ratio_pct_{label}"] = 100 * (ratios[(range_b, index)] - 1)
             if sigma:
                 figures[f"gain_ratio_sigma_pct_{label}"] = 100 * sigma[index][1]
+        figures[f"clamp_leak_pa_cell_{tag}"] = max((cell["leak_amps"] for cell in cells), key=abs) * 1e12
+        figures[f"clamp_leak_pa_reference_{tag}"] = max((point["leak_amps"] for point in references), key=abs) * 1e12
+        figures[f"column_leak_pa_{tag}"] = max((cell["column_amps"] for cell in cells), key=abs) * 1e12
         figures[f"reference_gain_{tag}"] = reference["gain"] * 16
         figures[f"park_delay_ns_{tag}"] = seq["park_delay"] * 1e9
         figures[f"deint_delay_ns_{tag}"] = seq["deint_delay"] * 1e9

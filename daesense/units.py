@@ -2,7 +2,8 @@
 
 import re
 
-_SCALE = {"": None, "ohm": 1.0, "k": 1e3, "kohm": 1e3, "m": 1e6, "meg": 1e6, "mohm": 1e6}
+_SCALE = {"": None, "ohm": 1.0, "k": 1e3, "kohm": 1e3, "m": 1e6, "meg": 1e6, "mohm": 1e6, "g": 1e9,
+          "gohm": 1e9}
 _FORM = re.compile(r"^\s*([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*$")
 
 
@@ -11,7 +12,7 @@ class UnitError(ValueError):
 
 
 def parse_resistance(text: str) -> float:
-    """Ohms from '47k', '1.2M', '2meg' or '500ohm'.
+    """Ohms from '47k', '1.2M', '2meg', '1G' or '500ohm'.
 
     A bare number is refused, because ngspice and a user read '1.2M' differently (ngspice takes
     M as milli), so every value must say its unit.
@@ -26,7 +27,7 @@ def parse_resistance(text: str) -> float:
     if key == "m" and unit == "m":
         raise UnitError(f"resistance {text!r}: lower-case m is ambiguous; write 1.2M or 1.2meg")
     if key not in _SCALE:
-        raise UnitError(f"resistance {text!r}: unknown unit {unit!r}; use k, M (or meg) or ohm")
+        raise UnitError(f"resistance {text!r}: unknown unit {unit!r}; use k, M (or meg), G or ohm")
     scale = _SCALE[key]
     if scale is None:
         raise UnitError(f"resistance {text!r} has no unit; write it as 47k, 1.2M or 500ohm")

@@ -160,3 +160,109 @@ is listed in ``signoff/pending`` with its figure.
        pass unchanged, and the logic flow times the gated clock on the routed kit cells (setup
        3.59 ns, hold 0.24 ns). All three figures are from the clean-clone CI run of commit
        a76ba5f.
+
+A third set of cases (21 to 32) comes from a review of the drawn front end as landed, by one
+reviewer on the layout and extraction and one on the model, the noise estimate and the datasheet,
+and from a review of the column plan by a third, with the specification and the plan alone. Rows
+21 to 25 and 27 still wait for their fix, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The model's read bias is the mean of the six cell points, while the clamp holds 49.995 mV
+       at 2.5 uA and 50.079 mV at 25 nA (tt), so at 20 kOhm in range A the model is 0.42 LSB
+       above the transistors' unrounded count.
+     - serious
+     - Still to come: the read bias of each operating point, interpolated in log current as the
+       path gains are.
+     - Open (``model_counts`` in ``signoff/pending``).
+   * - 22
+     - The bare ideal round(64 k Rref / Rcell) also meets the 2 LSB agreement row at all 30
+       points, so the row cannot catch a wrong model term.
+     - serious
+     - Still to come: a project row on the unrounded counts whose limit the bare ideal fails.
+     - Open (``model_counts``).
+   * - 23
+     - The model's spread leaves out noise, the leakage beside the clamp's load is held in the
+       gains and may be counted again, and range B's edge charge is divided by range A's
+       capacitance.
+     - serious
+     - In part. The gains are now the mirror's, from the clamp's own current (a probe at the
+       clamp drain in the parameter bench), and the current that the clamp carries beyond its
+       load (the open switches of the column and the pull-downs) is one term of its own, the
+       clamp leakage. The temporal sigma and the edge charge are still to come.
+     - tests/test_model.py (clamp leakage by hand) and tests/test_parameters.py (leakage read
+       beside the load). The rest is open (``model_counts``).
+   * - 24
+     - The datasheet never says that the absolute code moves with Rref (163 to 221 at 20 kOhm
+       over the sign-off corners, about -16% from 0 to 70 C in silicon).
+     - serious
+     - Still to come: a datasheet section on the absolute code and how it is scaled by a known
+       cell.
+     - Open (``datasheet_limits``).
+   * - 25
+     - The datasheet gives no interface limits (clock range and duty, setup and hold, IBIAS
+       range, bitline capacitance), no energy per conversion and no conversion time against
+       code.
+     - serious
+     - Still to come: each limit measured at its ends at every corner.
+     - Open (``datasheet_limits``).
+   * - 26
+     - The Kelvin point is the clamp's bl pin, so the wire to the cell and the cell's return are
+       outside the loop (100 um of metal2 is 0.45% of reading at 20 kOhm), and the reference's
+       foot, the cell return and VREAD's ground meet at three undrawn points.
+     - serious
+     - Each bitline has a force pin BLF_i and a sense pin BLS_i, joined at the array, so the
+       bitline's own resistance sits inside the loop. The star point of the drawn assembly is
+       still to come.
+     - Every convert, scan and loop bench models the bitline as 200 Ohm and 0.5 pF in four
+       sections with the cell and the sense line at its far end. The star point is open
+       (``core_assembly``).
+   * - 27
+     - The reversing mirror is common-centroid in range B only, rb and rb_b cross some rows but
+       not others, and the held gate ng has no shield; range A's 3-sigma path mismatch is 2.62%
+       against range B's 1.63%.
+     - serious
+     - Still to come: split stacks cross-coupled over two rows, rb and rb_b round the array, a
+       metal5 VSS shield.
+     - Open (``core_assembly``).
+   * - 28
+     - After reset, or for cells that a single read did not convert, RADDR shows code 0 with OVER
+       and ERR clear, exactly an open cell's result, and a dropped START leaves old data behind a
+       rising DONE.
+     - serious
+     - Reset and the edge that takes START mark the registers that the read will write as
+       unconverted (OVER and ERR both set, CODE 0). DONE is high whenever no read runs, and START
+       is taken only then.
+     - Row logic_bench: reset, single reads of every cell, a dropped START, PD and RST_N in the
+       middle of a scan, RADDR read at any time.
+   * - 29
+     - Six scans (two rows at three corners) would add 2 to 6 minutes to the critical path of
+       CI.
+     - serious
+     - Scan B at ss and ff, scan A at tt, each row with its reason. No fault reruns a scan.
+     - Rows column_scan_b, column_scan_a and the clean-clone CI time in the README.
+   * - 30
+     - A bitline is at 50 mV when its select falls, and the switches' charge dips it below VSS
+       before the pull-down clears it, so an unselected bitline cannot meet 5 mV at once.
+     - minor
+     - The row counts a bitline as unselected from 100 ns after its select falls.
+     - Rows column_peak_unselected and column_peak_unselected_a.
+   * - 31
+     - make scan with R=2M,20k,630k,200k in one rcell value would sweep four single reads.
+     - minor
+     - The scan deck takes rcell0 to rcell3, and make scan splits R into them.
+     - tests/test_cli.py
+   * - 32
+     - make mismatch RANGE=A printed signoff's verdict of every row, range B's included, on range
+       A's samples.
+     - minor
+     - make mismatch prints its range's sigma and 3 sigma and leaves verdicts to signoff run.
+     - tests/test_cli.py

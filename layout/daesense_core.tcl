@@ -1,4 +1,4 @@
-# daesense drawn core: ota, clamp, mirror, integrator and comparator as five leaf cells
+# daesense drawn core: one leaf cell for each block (ota, clamp, column, mirror, integrator, comparator, reference)
 # Run from the project root by make layout; writes build/layout only.
 
 # Coordinates here are in um. Magic's internal grid on sky130A is 5 nm; box values reads
@@ -86,7 +86,7 @@ proc begin_cell {name} {
 
 # Blocks and output folder can be narrowed while drawing one block:
 # DAESENSE_BLOCKS="mirror" DAESENSE_LAYOUT=build/draw_mirror magic ... layout/daesense_core.tcl
-set blocks {ota clamp mirror integrator comparator reference}
+set blocks {ota clamp column mirror integrator comparator reference}
 if {[info exists env(DAESENSE_BLOCKS)]} {
     set blocks $env(DAESENSE_BLOCKS)
 }

@@ -15,18 +15,31 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.015 [all_outputs]
 
-# START and RANGE_B
-# Both come from a clocked source that launches them on the falling edge of CLK, so they
-# have half a period to reach the first rising edge.
-set_input_delay -clock clk -clock_fall -max 50 [get_ports {start range_b}]
-set_input_delay -clock clk -clock_fall -min 0 [get_ports {start range_b}]
+# START, RANGE_B, SCAN and CELL
+# All of them come from a clocked source that launches them on the falling edge of CLK, so
+# they have half a period to reach the first rising edge.
+set read_inputs [get_ports {start range_b scan cell[*]}]
+set_input_delay -clock clk -clock_fall -max 50 $read_inputs
+set_input_delay -clock clk -clock_fall -min 0 $read_inputs
 
-# Switch controls and results
+# Switch controls and DONE
 # The drivers must have every switch control settled within 100 ns of the rising edge.
-set outputs [get_ports {sel_cell sel_ref gate_low po_int po_nin po_dump rev_hold pre rb
-    code[*] done over err}]
+set outputs [get_ports {sel_cell[*] sel_ref gate_low po_int po_nin po_dump rev_hold pre rb done}]
 set_output_delay -clock clk -max 900 $outputs
 set_output_delay -clock clk -min 0 $outputs
+
+# Result read-out
+# RADDR is asynchronous to CLK, because a result can be read out at any time, during a read
+# too. Its only paths run through the read-out multiplexer to code, over and err. Those
+# outputs therefore get an output delay of zero and a bound on each of their paths: 20 ns
+# from raddr, so that a result can be taken 20 ns after raddr moves, and 100 ns from the
+# clock edge through the result registers, as for the switch controls.
+set results [get_ports {code[*] over err}]
+set_input_delay -clock clk 0 [get_ports {raddr[*]}]
+set_output_delay -clock clk 0 $results
+set_max_delay 20 -from [get_ports {raddr[*]}] -to $results
+set_max_delay 100 -from [get_clocks clk] -to $results
+set_false_path -hold -from [get_ports {raddr[*]}]
 
 # Comparator
 # cmp changes at any time. It is sampled by the two-flip-flop synchroniser and by the

@@ -1,10 +1,10 @@
-// Conversion controller of the daesense read front end. It runs one ratioed dual-slope
-// conversion per start: precharge, park on the comparator, settle on the cell, integrate
-// for 64 clocks, settle on the reference and de-integrate until the comparator trips.
-// The de-integration time is counted in clocks and rounded to the nearest clock with a
-// falling-edge sample. Every switch control leaves from a flip-flop, except rev_int, which
-// is gated by the raw comparator so that PARK and DEINT stop without waiting for a clock.
-// PD and RST_N both reset it at once, and it runs again two clocks after both are released.
+// Conversion controller of a four-cell daesense column, which shares one ratioed dual-slope
+// converter between the cells in time. A start runs a single read of one cell or a scan of
+// all four, and each conversion runs precharge, park, settle on the cell, a 64-clock
+// integration, settle on the reference and a de-integration that is counted in clocks and
+// rounded with a falling-edge sample. Each cell has its own result register, read out through
+// RADDR at any time. Every switch control leaves from a flip-flop, except rev_int, which is
+// gated by the raw comparator so that PARK and DEINT stop without waiting for a clock.
 
 module daesense_ctrl (
     input  logic       clk,
@@ -12,9 +12,13 @@ module daesense_ctrl (
     input  logic       pd,
     input  logic       start,
     input  logic       range_b,
+    input  logic       scan,
+    // cell is a keyword of Verilog configurations, so this port is an escaped identifier
+    input  logic [1:0] \cell ,
+    input  logic [1:0] raddr,
     input  logic       cmp,
 
-    output logic       sel_cell,
+    output logic [3:0] sel_cell,
     output logic       sel_ref,
     output logic       gate_low,
     output logic       po_int,
@@ -55,6 +59,8 @@ module daesense_ctrl (
     localparam logic [8:0] DEINT_WINDOW_LAST = 9'd254;
     localparam logic [8:0] DEINT_GIVE_UP     = 9'd256;
     localparam logic [9:0] LATENCY           = 10'd2;
+
+    localparam logic [1:0] LAST_CELL = 2'd3;
 
     // Reset release, on the always-on supply
     logic reset_n;
@@ -99,10 +105,19 @@ module daesense_ctrl (
     logic       race;
     logic       race_next;
     logic       rb_next;
-    logic [7:0] code_next;
-    logic       done_next;
-    logic       over_next;
-    logic       err_next;
+    logic       scanning;
+    logic       scanning_next;
+    logic [1:0] current;
+    logic [1:0] current_next;
+    logic       busy;
+    logic       busy_next;
+
+    // Result of the conversion that ends on this edge, and the registers that a start clears
+    logic       finish;
+    logic [7:0] finish_code;
+    logic       finish_over;
+    logic       finish_err;
+    logic [3:0] clear;
 
     // Rounded count
     // At the edge that first sees cmp_sync low, count is one less than the rising edges since
@@ -115,25 +130,30 @@ module daesense_ctrl (
     assign race_code = (rounded < LATENCY) ? 8'd0 : 8'(rounded - LATENCY);
 
     always_comb begin
-        phase_next = phase;
-        count_next = count + 9'd1;
-        race_next  = race;
-        rb_next    = rb;
-        code_next  = code;
-        done_next  = done;
-        over_next  = over;
-        err_next   = err;
+        phase_next    = phase;
+        count_next    = count + 9'd1;
+        race_next     = race;
+        rb_next       = rb;
+        scanning_next = scanning;
+        current_next  = current;
+        busy_next     = busy;
+        finish        = 1'b0;
+        finish_code   = 8'd0;
+        finish_over   = 1'b0;
+        finish_err    = 1'b0;
+        clear         = 4'b0000;
 
         case (phase)
             IDLE, DONE: begin
                 count_next = count;
                 if (start) begin
-                    phase_next = PRECHARGE;
-                    count_next = 9'd0;
-                    rb_next    = range_b;
-                    done_next  = 1'b0;
-                    over_next  = 1'b0;
-                    err_next   = 1'b0;
+                    phase_next    = PRECHARGE;
+                    count_next    = 9'd0;
+                    rb_next       = range_b;
+                    scanning_next = scan;
+                    current_next  = scan ? 2'd0 : \cell ;
+                    busy_next     = 1'b1;
+                    clear         = scan ? 4'b1111 : (4'b0001 << \cell );
                 end
             end
 
@@ -153,19 +173,14 @@ module daesense_ctrl (
                     race_next  = 1'b0;
                     count_next = 9'd0;
                     if (count == 9'd0) begin
-                        phase_next = DONE;
-                        code_next  = 8'd0;
-                        done_next  = 1'b1;
-                        err_next   = 1'b1;
+                        finish     = 1'b1;
+                        finish_err = 1'b1;
                     end else begin
                         phase_next = SETTLE_CELL;
                     end
                 end else if (count == PARK_GIVE_UP) begin
-                    phase_next = DONE;
-                    count_next = 9'd0;
-                    code_next  = 8'd0;
-                    done_next  = 1'b1;
-                    err_next   = 1'b1;
+                    finish     = 1'b1;
+                    finish_err = 1'b1;
                 end else if (count == PARK_WINDOW_LAST) begin
                     race_next = 1'b0;
                 end
@@ -195,17 +210,12 @@ module daesense_ctrl (
 
             DEINT: begin
                 if (!cmp_sync) begin
-                    phase_next = DONE;
-                    count_next = 9'd0;
-                    race_next  = 1'b0;
-                    code_next  = race_code;
-                    done_next  = 1'b1;
+                    finish      = 1'b1;
+                    finish_code = race_code;
                 end else if (count == DEINT_GIVE_UP) begin
-                    phase_next = DONE;
-                    count_next = 9'd0;
-                    code_next  = 8'd255;
-                    done_next  = 1'b1;
-                    over_next  = 1'b1;
+                    finish      = 1'b1;
+                    finish_code = 8'd255;
+                    finish_over = 1'b1;
                 end else if (count == DEINT_WINDOW_LAST) begin
                     race_next = 1'b0;
                 end
@@ -217,16 +227,30 @@ module daesense_ctrl (
                 race_next  = 1'b0;
             end
         endcase
+
+        // A scan goes straight on to the next cell's precharge
+        if (finish) begin
+            count_next = 9'd0;
+            race_next  = 1'b0;
+            if (scanning && current != LAST_CELL) begin
+                phase_next   = PRECHARGE;
+                current_next = current + 2'd1;
+            end else begin
+                phase_next = DONE;
+                busy_next  = 1'b0;
+            end
+        end
     end
 
     // Switch controls for the coming clock. gate_low is asserted for the first clock of every
-    // rise of sel_cell, whatever the phase before it, so the cell is always met from below.
-    logic first_clock;
-    logic sel_cell_next;
-    logic sel_ref_next;
-    logic po_int_next;
-    logic po_dump_next;
-    logic hold_next;
+    // rise of a sel_cell bit, whatever the phase before it, so a cell is always met from below.
+    logic       first_clock;
+    logic       cell_on_next;
+    logic [3:0] sel_cell_next;
+    logic       sel_ref_next;
+    logic       po_int_next;
+    logic       po_dump_next;
+    logic       hold_next;
 
     always_comb begin
         first_clock   = (count_next == 9'd0);
@@ -239,13 +263,15 @@ module daesense_ctrl (
                         || ((phase_next == SETTLE_REF) && first_clock);
         sel_ref_next  = (phase_next != IDLE) && (phase_next != SETTLE_CELL)
                         && (phase_next != INTEGRATE);
-        sel_cell_next = (phase_next == SETTLE_CELL) || (phase_next == INTEGRATE)
+        cell_on_next  = (phase_next == SETTLE_CELL) || (phase_next == INTEGRATE)
                         || ((phase_next == SETTLE_REF) && first_clock);
+        sel_cell_next = cell_on_next ? (4'b0001 << current_next) : 4'b0000;
     end
 
     // State and output registers
-    // po_nin is stored inverted, so that every register clears to zero and a register file
-    // that starts at zero (as Verilator's does) already steers to the reversing mirror.
+    // po_nin, done and each register's over and err are stored inverted, so that every
+    // flip-flop clears to zero. A register file that starts at zero (as Verilator's does)
+    // then already steers to the reversing mirror and shows every cell as unconverted.
     logic po_nin_n;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -253,7 +279,9 @@ module daesense_ctrl (
             phase    <= IDLE;
             count    <= 9'd0;
             race     <= 1'b0;
-            sel_cell <= 1'b0;
+            scanning <= 1'b0;
+            current  <= 2'd0;
+            sel_cell <= 4'b0000;
             sel_ref  <= 1'b0;
             gate_low <= 1'b0;
             po_int   <= 1'b0;
@@ -262,30 +290,64 @@ module daesense_ctrl (
             rev_hold <= 1'b0;
             pre      <= 1'b0;
             rb       <= 1'b0;
-            code     <= 8'd0;
-            done     <= 1'b0;
-            over     <= 1'b0;
-            err      <= 1'b0;
+            busy     <= 1'b0;
         end else begin
             phase    <= phase_next;
             count    <= count_next;
             race     <= race_next;
+            scanning <= scanning_next;
+            current  <= current_next;
             sel_cell <= sel_cell_next;
             sel_ref  <= sel_ref_next;
-            gate_low <= sel_cell_next && !sel_cell;
+            gate_low <= |(sel_cell_next & ~sel_cell);
             po_int   <= po_int_next;
             po_dump  <= po_dump_next;
             po_nin_n <= po_int_next || po_dump_next;
             rev_hold <= hold_next;
             pre      <= (phase_next == PRECHARGE);
             rb       <= rb_next;
-            code     <= code_next;
-            done     <= done_next;
-            over     <= over_next;
-            err      <= err_next;
+            busy     <= busy_next;
         end
     end
 
+    // Result registers
+    // Unconverted is over and err both set with code 0, a pair that no conversion returns.
+    // Reset and the start of a read that will write a register both mark it so.
+    logic [3:0][7:0] stored_code;
+    logic [3:0]      stored_over_n;
+    logic [3:0]      stored_err_n;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            stored_code   <= '0;
+            stored_over_n <= '0;
+            stored_err_n  <= '0;
+        end else begin
+            for (int index = 0; index < 4; index++) begin
+                if (clear[index]) begin
+                    stored_code[index]   <= 8'd0;
+                    stored_over_n[index] <= 1'b0;
+                    stored_err_n[index]  <= 1'b0;
+                end else if (finish && current == 2'(index)) begin
+                    stored_code[index]   <= finish_code;
+                    stored_over_n[index] <= !finish_over;
+                    stored_err_n[index]  <= !finish_err;
+                end
+            end
+        end
+    end
+
+    // Read-out, combinational from raddr
+    // The select is a tree of ?: rather than an index, so that in simulation an unknown raddr
+    // still reads out every bit on which the registers agree (all of them after reset).
+    assign code = raddr[1] ? (raddr[0] ? stored_code[3] : stored_code[2])
+                           : (raddr[0] ? stored_code[1] : stored_code[0]);
+    assign over = !(raddr[1] ? (raddr[0] ? stored_over_n[3] : stored_over_n[2])
+                             : (raddr[0] ? stored_over_n[1] : stored_over_n[0]));
+    assign err  = !(raddr[1] ? (raddr[0] ? stored_err_n[3] : stored_err_n[2])
+                             : (raddr[0] ? stored_err_n[1] : stored_err_n[0]));
+
+    assign done    = !busy;
     assign po_nin  = !po_nin_n;
     assign rev_int = race && cmp;
 

@@ -4,11 +4,12 @@
 from pathlib import Path
 
 # controls forced low in power-down: NAND with pd_b, then an inverter
-FORCED_LOW = ["sel_cell", "sel_ref", "po_int", "po_dump", "rev_int", "rev_hold", "pre", "rb"]
+SELECTS = [f"sel_cell{index}" for index in range(4)]
+FORCED_LOW = SELECTS + ["sel_ref", "po_int", "po_dump", "rev_int", "rev_hold", "pre", "rb"]
 # controls forced high in power-down: NOR with pd, then an inverter
 FORCED_HIGH = ["gate_low", "po_nin"]
 # derived from the power-down pin or from another control
-DERIVED = [("bl_low", "sel_cell_b"), ("x_low", "pd"), ("int_low", "pd")]
+DERIVED = [(f"bl_low{index}", f"sel_cell{index}_b") for index in range(4)] + [("x_low", "pd"), ("int_low", "pd")]
 
 NMOS = "sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 PMOS = "sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"

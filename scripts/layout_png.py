@@ -5,7 +5,7 @@ import os
 
 import pya
 
-BLOCKS = ["ota", "clamp", "reference", "comparator", "mirror", "integrator"]
+BLOCKS = ["ota", "clamp", "column", "reference", "comparator", "mirror", "integrator"]
 GAP = 20.0
 
 layout = pya.Layout()

@@ -15,8 +15,10 @@ for file in "$slow_lib" "$fast_lib"; do
     test -f "$file" || { echo "logic_flow: $file is missing" >&2; exit 1; }
 done
 
-# A run always starts from synthesis, so no stale stage is taken for a new one.
+# A run always starts from synthesis, so no stale stage is taken for a new one. The folder is
+# made absolute, because the flow runs from inside it.
 mkdir -p "$work"
+work=$(cd "$work" && pwd)
 cd "$work"
 rm -rf results logs reports objects
 

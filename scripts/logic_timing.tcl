@@ -32,6 +32,7 @@ foreach corner {slow fast} {
     report_checks -corner $corner -path_delay min -format full_clock_expanded -digits 3
 }
 report_checks -path_delay max -to [get_ports rev_int] -digits 3
+report_checks -path_delay max -from [get_ports {raddr[*]}] -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "setup_slack_ns = [finite_slack max]"

@@ -52,7 +52,7 @@ RUNS = {
     "convert": (["convert", "--corner", "tt", "--at", "range_b=0", "--at", "rcell=47k"], 1),
 }
 
-DRAWN = {"daesense_ota", "daesense_clamp", "daesense_mirror", "daesense_integrator",
+DRAWN = {"daesense_ota", "daesense_clamp", "daesense_column", "daesense_mirror", "daesense_integrator",
          "daesense_comparator", "daesense_reference"}
 WHOLE = "extracted core, schematic bias and drivers"
 SOURCES = {
@@ -627,7 +627,7 @@ def read_convert():
         vectors = read_raw(found[0] / "convert.raw")
     except SimulationError as problem:
         raise DatasheetError(str(problem)) from None
-    for name in ("time", "v(bl)", "v(xdut.int)", "v(xdut.po_int)", "v(xdut.rev_int)", "v(start)", "v(done)"):
+    for name in ("time", "v(bl0)", "v(xdut.int)", "v(xdut.po_int)", "v(xdut.rev_int)", "v(start)", "v(done)"):
         if name not in vectors:
             raise DatasheetError(f"{shown(found[0] / 'convert.raw')} has no {name}")
     return figures, vectors
@@ -745,7 +745,7 @@ def plot_conversion(vectors, plt):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
     top.plot(time_us, vectors["v(xdut.int)"], color="tab:blue", linewidth=0.9)
     top.set_ylabel("INT (V)")
-    bottom.plot(time_us, vectors["v(bl)"] * 1e3, color="tab:red", linewidth=0.9)
+    bottom.plot(time_us, vectors["v(bl0)"] * 1e3, color="tab:red", linewidth=0.9)
     bottom.set_ylabel("BL (mV)")
     bottom.set_xlabel("Time (us)")
     high = vectors["v(start)"].max() / 2

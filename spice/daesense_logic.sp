@@ -1,8 +1,8 @@
 * daesense_logic: conversion controller through d_cosim, with its rail header and output cells
 
-.subckt daesense_logic vdd vss pd clk rst_n start range_b cmp sel_cell sel_ref gate_low po_int
-+ po_nin po_dump rev_int rev_hold pre rb code0 code1 code2 code3 code4 code5 code6 code7 done over
-+ err
+.subckt daesense_logic vdd vss pd clk rst_n start range_b scan cell0 cell1 raddr0 raddr1 cmp
++ sel_cell0 sel_cell1 sel_cell2 sel_cell3 sel_ref gate_low po_int po_nin po_dump rev_int
++ rev_hold pre rb code0 code1 code2 code3 code4 code5 code6 code7 done over err
 
 * Output cell, sized as the kit's inv_1 and run from the controller rail
 .subckt daesense_logic_out in out vddl vss
@@ -19,25 +19,32 @@ XHEAD vddl pd vdd vdd sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=1 ad=2.32 as=2.3
 XDECAP vddl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * Input bridges at 40 and 60 % of the supply
-AIN [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(range_b vss) %vd(cmp vss) %vd(pd vss)]
-+ [dclk drst_n dstart drange_b dcmp dpd] daesense_logic_in
+AIN [%vd(pd vss) %vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(range_b vss) %vd(scan vss)
++ %vd(cell0 vss) %vd(cell1 vss) %vd(raddr0 vss) %vd(raddr1 vss) %vd(cmp vss)]
++ [dpd dclk drst_n dstart drange_b dscan dcell0 dcell1 draddr0 draddr1 dcmp] daesense_logic_in
 .model daesense_logic_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 
 * Controller
-ACTRL [dclk drst_n dstart drange_b dcmp dpd]
-+ [dsel_cell dsel_ref dgate_low dpo_int dpo_nin dpo_dump drev_int drev_hold dpre drb
-+ dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 ddone dover derr] daesense_ctrl_cosim
+ACTRL [dpd dclk drst_n dstart drange_b dscan dcell0 dcell1 draddr0 draddr1 dcmp]
++ [dsel_cell0 dsel_cell1 dsel_cell2 dsel_cell3 dsel_ref dgate_low dpo_int dpo_nin dpo_dump
++ drev_int drev_hold dpre drb dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 ddone
++ dover derr] daesense_ctrl_cosim
 .model daesense_ctrl_cosim d_cosim simulation="$ROOT/build/logic/daesense_ctrl_cosim.so"
 
 * Output bridges, 2 ns edges into the output cells
-AOUT [dsel_cell dsel_ref dgate_low dpo_int dpo_nin dpo_dump drev_int drev_hold dpre drb
-+ dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 ddone dover derr]
-+ [asel_cell asel_ref agate_low apo_int apo_nin apo_dump arev_int arev_hold apre arb
-+ acode0 acode1 acode2 acode3 acode4 acode5 acode6 acode7 adone aover aerr] daesense_logic_dac
+AOUT [dsel_cell0 dsel_cell1 dsel_cell2 dsel_cell3 dsel_ref dgate_low dpo_int dpo_nin dpo_dump
++ drev_int drev_hold dpre drb dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 ddone
++ dover derr]
++ [asel_cell0 asel_cell1 asel_cell2 asel_cell3 asel_ref agate_low apo_int apo_nin apo_dump
++ arev_int arev_hold apre arb acode0 acode1 acode2 acode3 acode4 acode5 acode6 acode7 adone
++ aover aerr] daesense_logic_dac
 .model daesense_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n
 
 * Output cells
-XO_sel_cell asel_cell sel_cell vddl vss daesense_logic_out
+XO_sel_cell0 asel_cell0 sel_cell0 vddl vss daesense_logic_out
+XO_sel_cell1 asel_cell1 sel_cell1 vddl vss daesense_logic_out
+XO_sel_cell2 asel_cell2 sel_cell2 vddl vss daesense_logic_out
+XO_sel_cell3 asel_cell3 sel_cell3 vddl vss daesense_logic_out
 XO_sel_ref asel_ref sel_ref vddl vss daesense_logic_out
 XO_gate_low agate_low gate_low vddl vss daesense_logic_out
 XO_po_int apo_int po_int vddl vss daesense_logic_out
@@ -60,7 +67,10 @@ XO_over aover over vddl vss daesense_logic_out
 XO_err aerr err vddl vss daesense_logic_out
 
 * Wiring to the drivers and the pins, about 100 um of met2 each
-cw_sel_cell sel_cell vss 10f
+cw_sel_cell0 sel_cell0 vss 10f
+cw_sel_cell1 sel_cell1 vss 10f
+cw_sel_cell2 sel_cell2 vss 10f
+cw_sel_cell3 sel_cell3 vss 10f
 cw_sel_ref sel_ref vss 10f
 cw_gate_low gate_low vss 10f
 cw_po_int po_int vss 10f

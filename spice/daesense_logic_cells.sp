@@ -1,8 +1,8 @@
 * daesense_logic: the controller as kit cells, with its rail header and output cells
 
-.subckt daesense_logic vdd vss pd clk rst_n start range_b cmp sel_cell sel_ref gate_low po_int
-+ po_nin po_dump rev_int rev_hold pre rb code0 code1 code2 code3 code4 code5 code6 code7 done over
-+ err
+.subckt daesense_logic vdd vss pd clk rst_n start range_b scan cell0 cell1 raddr0 raddr1 cmp
++ sel_cell0 sel_cell1 sel_cell2 sel_cell3 sel_ref gate_low po_int po_nin po_dump rev_int
++ rev_hold pre rb code0 code1 code2 code3 code4 code5 code6 code7 done over err
 
 * Output cell, sized as the kit's inv_1 and run from the controller rail
 .subckt daesense_logic_out in out vddl vss
@@ -20,12 +20,16 @@ XDECAP vddl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * Controller, synthesised to the kit's cells (make build). Its reset release runs from the
 * always-on vdd, every other cell from vddl.
-XCTRL clk rst_n pd start range_b cmp csel_cell csel_ref cgate_low cpo_int cpo_nin cpo_dump
-+ crev_int crev_hold cpre crb ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 cdone cover
-+ cerr vddl vdd vss daesense_ctrl
+XCTRL clk rst_n pd start range_b scan cell0 cell1 raddr0 raddr1 cmp csel_cell0 csel_cell1
++ csel_cell2 csel_cell3 csel_ref cgate_low cpo_int cpo_nin cpo_dump crev_int crev_hold cpre crb
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 ccode7 cdone cover cerr vddl vdd vss
++ daesense_ctrl
 
 * Output cells
-XO_sel_cell csel_cell sel_cell vddl vss daesense_logic_out
+XO_sel_cell0 csel_cell0 sel_cell0 vddl vss daesense_logic_out
+XO_sel_cell1 csel_cell1 sel_cell1 vddl vss daesense_logic_out
+XO_sel_cell2 csel_cell2 sel_cell2 vddl vss daesense_logic_out
+XO_sel_cell3 csel_cell3 sel_cell3 vddl vss daesense_logic_out
 XO_sel_ref csel_ref sel_ref vddl vss daesense_logic_out
 XO_gate_low cgate_low gate_low vddl vss daesense_logic_out
 XO_po_int cpo_int po_int vddl vss daesense_logic_out
@@ -48,7 +52,10 @@ XO_over cover over vddl vss daesense_logic_out
 XO_err cerr err vddl vss daesense_logic_out
 
 * Wiring to the drivers and the pins, about 100 um of met2 each
-cw_sel_cell sel_cell vss 10f
+cw_sel_cell0 sel_cell0 vss 10f
+cw_sel_cell1 sel_cell1 vss 10f
+cw_sel_cell2 sel_cell2 vss 10f
+cw_sel_cell3 sel_cell3 vss 10f
 cw_sel_ref sel_ref vss 10f
 cw_gate_low gate_low vss 10f
 cw_po_int po_int vss 10f

@@ -11,24 +11,30 @@ module daesense_ctrl_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // One controller for each level of the other inputs (0, 1, x), one for a mid-conversion
-    // reset and one held by PD alone
-    logic              rst_n   [0:UNITS-1];
-    logic              pd      [0:UNITS-1];
-    logic              start   [0:UNITS-1];
-    logic              range_b [0:UNITS-1];
-    logic              cmp     [0:UNITS-1];
-    logic [20:0]       outputs [0:UNITS-1];
+    // reset and one held by PD alone. An unknown raddr must still read out known values,
+    // because every register holds the same unconverted result after reset.
+    logic              rst_n     [0:UNITS-1];
+    logic              pd        [0:UNITS-1];
+    logic              start     [0:UNITS-1];
+    logic              range_b   [0:UNITS-1];
+    logic              scan      [0:UNITS-1];
+    logic [1:0]        read_cell [0:UNITS-1];
+    logic [1:0]        raddr     [0:UNITS-1];
+    logic              cmp       [0:UNITS-1];
+    logic [23:0]       outputs   [0:UNITS-1];
 
     genvar unit;
     generate
         for (unit = 0; unit < UNITS; unit = unit + 1) begin : units
-            logic       sel_cell, sel_ref, gate_low, po_int, po_nin, po_dump;
+            logic [3:0] sel_cell;
+            logic       sel_ref, gate_low, po_int, po_nin, po_dump;
             logic       rev_int, rev_hold, pre, rb, done, over, err;
             logic [7:0] code;
 
             daesense_ctrl dut (
                 .clk(clk), .rst_n(rst_n[unit]), .pd(pd[unit]), .start(start[unit]),
-                .range_b(range_b[unit]), .cmp(cmp[unit]),
+                .range_b(range_b[unit]), .scan(scan[unit]), .\cell (read_cell[unit]),
+                .raddr(raddr[unit]), .cmp(cmp[unit]),
                 .sel_cell(sel_cell), .sel_ref(sel_ref), .gate_low(gate_low),
                 .po_int(po_int), .po_nin(po_nin), .po_dump(po_dump),
                 .rev_int(rev_int), .rev_hold(rev_hold), .pre(pre), .rb(rb),
@@ -47,7 +53,7 @@ module daesense_ctrl_reset_tb;
         integer bit_index;
         integer found;
         found = 0;
-        for (bit_index = 0; bit_index < 21; bit_index = bit_index + 1)
+        for (bit_index = 0; bit_index < 24; bit_index = bit_index + 1)
             if (outputs[which][bit_index] === 1'bx || outputs[which][bit_index] === 1'bz)
                 found = found + 1;
         samples = samples + 1;
@@ -73,11 +79,16 @@ module daesense_ctrl_reset_tb;
         end
         rst_n[4] = 1'b1;
         pd[4]    = 1'b1;
-        start[4] = 1'b0;  range_b[4] = 1'b0;  cmp[4] = 1'b1;
-        start[0] = 1'b0;  range_b[0] = 1'b0;  cmp[0] = 1'b0;
-        start[1] = 1'b1;  range_b[1] = 1'b1;  cmp[1] = 1'b1;
-        start[2] = 1'bx;  range_b[2] = 1'bx;  cmp[2] = 1'bx;
-        start[3] = 1'b0;  range_b[3] = 1'b0;  cmp[3] = 1'b0;
+        start[4] = 1'b0;  range_b[4] = 1'b0;  scan[4] = 1'b1;  read_cell[4] = 2'd2;   raddr[4] = 2'd1;
+        start[0] = 1'b0;  range_b[0] = 1'b0;  scan[0] = 1'b0;  read_cell[0] = 2'd0;   raddr[0] = 2'd0;
+        start[1] = 1'b1;  range_b[1] = 1'b1;  scan[1] = 1'b1;  read_cell[1] = 2'd3;   raddr[1] = 2'd3;
+        start[2] = 1'bx;  range_b[2] = 1'bx;  scan[2] = 1'bx;  read_cell[2] = 2'bxx;  raddr[2] = 2'bxx;
+        start[3] = 1'b0;  range_b[3] = 1'b0;  scan[3] = 1'b0;  read_cell[3] = 2'd2;   raddr[3] = 2'd2;
+        cmp[4] = 1'b1;
+        cmp[0] = 1'b0;
+        cmp[1] = 1'b1;
+        cmp[2] = 1'bx;
+        cmp[3] = 1'b0;
 
         repeat (3) @(posedge clk);
         #1;
@@ -123,10 +134,13 @@ module daesense_ctrl_reset_tb;
         cmp[3] = 1'b0;
         repeat (40) @(negedge clk);
         #(PERIOD * 0.1);
-        rst_n[3]   = 1'b0;
-        start[3]   = 1'bx;
-        range_b[3] = 1'bx;
-        cmp[3]     = 1'bx;
+        rst_n[3]     = 1'b0;
+        start[3]     = 1'bx;
+        range_b[3]   = 1'bx;
+        scan[3]      = 1'bx;
+        read_cell[3] = 2'bxx;
+        raddr[3]     = 2'bxx;
+        cmp[3]       = 1'bx;
         #1;
         count_unknown(3, "mid-conversion reset");
         repeat (3) @(posedge clk);

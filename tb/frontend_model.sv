@@ -3,23 +3,29 @@
 `timescale 1ns / 1ps
 
 module frontend_model (
-    input  logic sel_cell,
-    input  logic sel_ref,
-    input  logic gate_low,
-    input  logic po_int,
-    input  logic po_nin,
-    input  logic po_dump,
-    input  logic rev_int,
-    input  logic rev_hold,
-    input  logic pre,
-    input  logic rb,
-    output logic cmp
+    input  logic [1:0] converting,
+    input  logic [3:0] sel_cell,
+    input  logic       sel_ref,
+    input  logic       gate_low,
+    input  logic       po_int,
+    input  logic       po_nin,
+    input  logic       po_dump,
+    input  logic       rev_int,
+    input  logic       rev_hold,
+    input  logic       pre,
+    input  logic       rb,
+    output logic       cmp
 );
 
     `include "frontend_params.svh"
 
-    // Front-end values, set by the testbench between conversions
-    real      rcell      = 47.0e3;
+    // Front-end values, set by the testbench between conversions. Each cell has its own
+    // resistance and open flag. The comparator faults act only while the testbench names
+    // that cell as the one under conversion, so a scan can meet them in one cell.
+    real      rcell      [0:3] = '{47.0e3, 47.0e3, 47.0e3, 47.0e3};
+    bit [3:0] open_cell  = 4'b0000;
+    bit [3:0] stuck_low  = 4'b0000;
+    bit [3:0] stuck_high = 4'b0000;
     real      rref       = FRONTEND_RREF_OHMS;
     real      vread      = FRONTEND_READ_VOLTS;
     real      cint       = FRONTEND_INTEGRATOR_FARADS;
@@ -27,9 +33,6 @@ module frontend_model (
     real      vprecharge = FRONTEND_PRECHARGE_VOLTS;
     real      offset     = 0.0;
     realtime  cmp_delay  = FRONTEND_COMPARATOR_DELAY_SECONDS * 1s;
-    bit       open_cell  = 1'b0;
-    bit       stuck_low  = 1'b0;
-    bit       stuck_high = 1'b0;
 
     // Integrator state
     real      v_int      = 0.0;
@@ -44,8 +47,9 @@ module frontend_model (
         real current;
         current = 0.0;
         if (!gate_low) begin
-            if (sel_cell && !open_cell)
-                current = current + vread / rcell;
+            for (int index = 0; index < 4; index++)
+                if (sel_cell[index] && !open_cell[index])
+                    current = current + vread / rcell[index];
             if (sel_ref)
                 current = current + vread / rref;
         end
@@ -124,6 +128,6 @@ module frontend_model (
     always @(above)
         cmp_delayed <= #(cmp_delay) above;
 
-    assign cmp = stuck_low ? 1'b0 : (stuck_high ? 1'b1 : cmp_delayed);
+    assign cmp = stuck_low[converting] ? 1'b0 : (stuck_high[converting] ? 1'b1 : cmp_delayed);
 
 endmodule

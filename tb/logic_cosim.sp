@@ -1,10 +1,11 @@
-daesense logic cosimulation, one conversion against a behavioural front end
+daesense logic cosimulation, one read of cell 2 against a behavioural front end
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/daesense_logic.sp
 
 .param vdd=1.8
 .param rcell=20k
+.param rother=40k
 .param range_b=0
 .param rref=60k
 .param vread=0.05
@@ -23,17 +24,25 @@ RSTART start_src start 1k
 VRANGE range_src 0 {range_b*vdd}
 RRANGE range_src range_b 1k
 VPD pd 0 0
+VSCAN scan 0 0
+VCELL0 cell0 0 0
+VCELL1 cell1 0 {vdd}
+VRADDR0 raddr0 0 0
+VRADDR1 raddr1 0 {vdd}
 
-XLOGIC vdd 0 pd clk rst_n start range_b cmp sel_cell sel_ref gate_low po_int po_nin po_dump
-+ rev_int rev_hold pre rb code0 code1 code2 code3 code4 code5 code6 code7 done over err
-+ daesense_logic
+XLOGIC vdd 0 pd clk rst_n start range_b scan cell0 cell1 raddr0 raddr1 cmp
++ sel_cell0 sel_cell1 sel_cell2 sel_cell3 sel_ref gate_low po_int po_nin po_dump rev_int
++ rev_hold pre rb code0 code1 code2 code3 code4 code5 code6 code7 done over err daesense_logic
 
 * Behavioural front end
+* Cell 2 is rcell and the other three rother, so a read of the wrong cell gives another code.
 * The clamp current reaches int through the 1/16 or 10/16 output branch, and the reversing
 * mirror returns the reference branch current scaled by 1 or 1/10, so both ranges
 * de-integrate at 52 nA.
 .param half={vdd/2}
-BCLAMP clamp 0 V=(v(gate_low) < {half}) * ((v(sel_cell) > {half}) * {vread / rcell} + (v(sel_ref) > {half}) * {vread / rref})
+BCELLS cells 0 V=((v(sel_cell0) > {half}) + (v(sel_cell1) > {half}) + (v(sel_cell3) > {half})) * {vread / rother}
++ + (v(sel_cell2) > {half}) * {vread / rcell}
+BCLAMP clamp 0 V=(v(gate_low) < {half}) * (v(cells) + (v(sel_ref) > {half}) * {vread / rref})
 BINT 0 int I=(v(rb) > {half} ? 0.625 : 0.0625) * ((v(po_int) > {half}) * v(clamp) - (v(rev_int) > {half}) * (v(rb) > {half} ? 0.1 : 1) * {vread / rref})
 + + (v(pre) > {half}) * ({vprecharge} - v(int)) / 10k
 CINT int 0 {cint}

@@ -3,17 +3,18 @@
 import numpy as np
 
 VDD = 1.8
-NAMES = ["time", "v(bl)", "i(vdd)", "v(xdut.int)", "v(xdut.cmp)", "v(xdut.po_int)", "v(xdut.rev_int)",
-         "i(vrf_copy)", "v(start)", "v(done)", "v(over)", "v(err)"] + [f"v(code{bit})" for bit in range(8)]
+NAMES = ["time", "v(bl0)", "v(bl1)", "v(bl2)", "v(bl3)", "i(vdd)", "v(xdut.int)", "v(xdut.cmp)", "v(xdut.po_int)",
+         "v(xdut.rev_int)", "i(vrf_copy)", "v(start)", "v(done)", "v(over)", "v(err)"] + [f"v(code{bit})" for bit in range(8)]
 
 
-def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06):
-    """A conversion that integrates for 64 us from 200 us and ends with the given code."""
+def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06, cell=0):
+    """A conversion of one cell that integrates for 64 us from 200 us and ends with the given code."""
     time = np.linspace(0.0, 600e-6, 6001)
     vectors = {name: np.zeros_like(time) for name in NAMES}
     vectors["time"] = time
-    vectors["v(bl)"] = np.where((time > 150e-6) & (time < 264e-6), 0.05, 0.0)
-    vectors["v(bl)"][np.argmin(abs(time - 170e-6))] = peak
+    bitline = vectors[f"v(bl{cell})"]
+    bitline[:] = np.where((time > 150e-6) & (time < 264e-6), 0.05, 0.0)
+    bitline[np.argmin(abs(time - 170e-6))] = peak
     vectors["i(vdd)"] = np.full_like(time, -supply_ua * 1e-6)
     vectors["i(vrf_copy)"] = np.full_like(time, -0.05 / rref)
     integrate = (time >= 200e-6) & (time < 264e-6)
@@ -26,7 +27,7 @@ def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06):
     vectors["v(xdut.po_int)"] = np.where(integrate, VDD, 0.0)
     vectors["v(xdut.rev_int)"] = np.where(deintegrate, VDD, 0.0)
     done = time >= 290e-6 + code * 1e-6
-    vectors["v(done)"] = np.where(done, VDD, 0.0)
+    vectors["v(done)"] = np.where(done | ((time > 10.6e-6) & (time < 21e-6)), VDD, 0.0)
     for bit in range(8):
         vectors[f"v(code{bit})"] = np.where(done & bool((code >> bit) & 1), VDD, 0.0)
     return vectors

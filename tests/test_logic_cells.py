@@ -1,13 +1,16 @@
-"""The gate-level Verilog to SPICE converter on a small netlist with a known answer."""
+"""The gate-level Verilog to SPICE converter on small netlists with known answers, and the
+controller's two SPICE views."""
 
 import os
+import re
 from pathlib import Path
 
 import pytest
 
-from daesense.logic_spice import NetlistError, convert, main, read_subcircuits, with_junctions
+from daesense.logic_spice import NetlistError, convert, logical_lines, main, read_subcircuits, with_junctions
 
-CASES = Path(__file__).resolve().parent / "cases" / "logic_cells"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "logic_cells"
 NETLIST = (CASES / "netlist.v").read_text()
 INTERFACES = (CASES / "interfaces.v").read_text()
 KIT = (CASES / "kit.spice").read_text()
@@ -49,6 +52,51 @@ def test_used_cells_only_with_their_nested_cells():
     cells = read_subcircuits(converted())
     assert set(cells) == {"top", "keeper", "cell_inv", "cell_ff", "cell_tie", "cell_nested"}
     assert cells["cell_ff"][0] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def test_escaped_vector_port():
+    # Yosys escapes a port named by a Verilog keyword, as the controller's cell[1:0]
+    netlist = r"""module top(\cell , y);
+  input [1:0] \cell ;
+  wire [1:0] \cell ;
+  output y;
+  wire y;
+  cell_inv u1 (
+    .A(\cell [1]),
+    .Y(y)
+  );
+endmodule
+"""
+    ports, body = subcircuit(convert(netlist, INTERFACES, KIT, "top"), "top")
+    assert ports == ["cell0", "cell1", "y", "vpwr", "vgnd"]
+    assert body == ["Xu1 cell1 vgnd vgnd vpwr vpwr y cell_inv"]
+
+
+def logic_view(name):
+    """Ports, output cells and wire loads of the daesense_logic subcircuit in one view."""
+    lines = logical_lines((ROOT / "spice" / name).read_text())
+    ports = next(line.split()[2:] for line in lines if line.lower().startswith(".subckt daesense_logic "))
+    cells = [line.split()[2] for line in lines if line.startswith("XO_")]
+    loads = [line.split()[1] for line in lines if line.startswith("cw_")]
+    return ports, cells, loads
+
+
+def test_logic_views_share_their_ports():
+    cosim_ports, cosim_cells, cosim_loads = logic_view("daesense_logic.sp")
+    cells_ports, cells_cells, cells_loads = logic_view("daesense_logic_cells.sp")
+    assert cosim_ports == cells_ports
+    outputs = cosim_ports[cosim_ports.index("cmp") + 1:]
+    assert cosim_cells == cells_cells == outputs
+    assert cosim_loads == cells_loads == outputs
+
+
+def test_cosim_wrapper_widths_match_the_bridges():
+    lines = logical_lines((ROOT / "spice" / "daesense_logic.sp").read_text())
+    control = next(line for line in lines if line.startswith("ACTRL"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", control)
+    wrapper = (ROOT / "rtl" / "daesense_ctrl_cosim.v").read_text()
+    assert f"input  wire [{len(inputs.split()) - 1}:0] in" in wrapper
+    assert f"output wire [{len(outputs.split()) - 1}:0] out" in wrapper
 
 
 def test_junction_geometry():

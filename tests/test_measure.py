@@ -39,7 +39,7 @@ def test_range_b_factor():
 
 def test_peak_before_start_is_only_in_the_whole_run():
     vectors = conversion(100)
-    vectors["v(bl)"][10] = 0.3
+    vectors["v(bl0)"][10] = 0.3
     result = measure_conversion(vectors, 38.4e3, 0, VDD)
     assert result["peak_cell_v"] == pytest.approx(0.06)
     assert result["peak_cell_run_v"] == pytest.approx(0.3)
@@ -48,6 +48,30 @@ def test_peak_before_start_is_only_in_the_whole_run():
 def test_negative_peak_counts():
     result = measure_conversion(conversion(100, peak=-0.09), 38e3, 0, VDD)
     assert result["peak_cell_v"] == pytest.approx(0.09)
+
+
+def test_peak_of_the_cell_read():
+    vectors = conversion(100, peak=0.07, cell=2)
+    vectors["v(bl0)"][1700] = 0.4
+    vectors["v(bl3)"][1700] = -0.5
+    result = measure_conversion(vectors, 38.4e3, 0, VDD, cell=2)
+    assert result["peak_cell_v"] == pytest.approx(0.07)
+    assert result["peak_cell_run_v"] == pytest.approx(0.07)
+    assert measure_conversion(vectors, 38.4e3, 0, VDD)["peak_cell_v"] == pytest.approx(0.4)
+    assert measure_conversion(vectors, 38.4e3, 0, VDD, cell=3)["peak_cell_v"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("cell", [4, -1, "x", 2.5, ""])
+def test_cell_outside_the_column_fails(cell):
+    with pytest.raises(MeasurementError, match="cell"):
+        measure_conversion(conversion(100), 38.4e3, 0, VDD, cell=cell)
+
+
+def test_missing_bitline_fails():
+    vectors = conversion(100)
+    del vectors["v(bl1)"]
+    with pytest.raises(MeasurementError, match=r"v\(bl1\)"):
+        measure_conversion(vectors, 38.4e3, 0, VDD, cell=1)
 
 
 def test_swapped_integration_polarity_fails():
@@ -126,6 +150,25 @@ def test_command_prints_figures(tmp_path, capsys):
     write_raw(path, conversion(61))
     assert main(["convert", "--raw", str(path), "--rcell", "63k", "--range-b", "0", "--vdd", "1.8"]) == 0
     assert "code = 61" in capsys.readouterr().out
+
+
+def test_command_cell_from_option_and_environment(tmp_path, capsys, monkeypatch):
+    path = tmp_path / "convert.raw"
+    write_raw(path, conversion(61, peak=0.08, cell=2))
+    given = ["convert", "--raw", str(path), "--rcell", "63k", "--range-b", "0", "--vdd", "1.8"]
+    assert main(given + ["--cell", "2"]) == 0
+    assert "peak_cell_v = 0.08" in capsys.readouterr().out
+
+    # signoff spells the cell as a number, and the option wins over it
+    monkeypatch.setenv("SIGNOFF_CELL", "2.0")
+    assert main(given) == 0
+    assert "peak_cell_v = 0.08" in capsys.readouterr().out
+    assert main(given + ["--cell", "0"]) == 0
+    assert "peak_cell_v = 0\n" in capsys.readouterr().out
+
+    monkeypatch.setenv("SIGNOFF_CELL", "4")
+    assert main(given) == 1
+    assert "0, 1, 2 and 3" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, ohms", [("47k", 47e3), ("1.2M", 1.2e6), ("2meg", 2e6), ("500ohm", 500.0),

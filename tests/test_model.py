@@ -97,6 +97,16 @@ def test_level_dependence_interpolates_in_log_current():
     assert interpolate(((1e-7, 1.0), (1e-5, 2.0)), 1e-9, logarithmic=True) == 1.0
 
 
+def test_clamp_leakage_by_hand():
+    # 1 uA cell (80 LSB at 50 kOhm): 10 nA beside it adds 1%, 16 nA beside Rref's 800 nA takes 2% off
+    parameters = flat(0, cell_leakage=((1e-9, 10e-9), (1e-5, 10e-9)))
+    assert convert(50e3, 0, parameters).count == pytest.approx(80 * 1.01)
+    parameters = flat(0, reference_leakage=((0.0, 16e-9), (1.0, 16e-9)))
+    assert convert(50e3, 0, parameters).count == pytest.approx(80 / 1.02)
+    terms = convert(50e3, 0, parameters).terms
+    assert terms["clamp leakage"] == pytest.approx(80 / 1.02 - 80)
+
+
 def test_capacitance_ratio_by_hand():
     parameters = flat(0, integrate_farads=20.2e-12)
     assert convert(50e3, 0, parameters).count == pytest.approx(80 * 20 / 20.2)

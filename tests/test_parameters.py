@@ -188,7 +188,7 @@ def test_leakage_known_currents():
 
 # Operating points
 
-def nominal_values(ratio=1.0, sign=1.0, read=0.05):
+def nominal_values(ratio=1.0, sign=1.0, read=0.05, leak=10e-12, column=7e-12):
     values = {}
     for point in pm.operating_points():
         k = pm.range_factor(point.range_b)
@@ -196,7 +196,9 @@ def nominal_values(ratio=1.0, sign=1.0, read=0.05):
         load = read / (point.rcell if on_cell else 60e3)
         gain = -1 / 16 if point.state is pm.REFERENCE_PATH else k / 16 * ratio
         values.update({
-            f"{point.name}_i_int": sign * gain * load,
+            f"{point.name}_i_int": sign * gain * (load + leak),
+            f"{point.name}_i_clamp": load + leak,
+            f"{point.name}_i_column": (load if on_cell else 0.0) + column,
             f"{point.name}_i_cell": load if on_cell else 1e-13,
             f"{point.name}_i_ref": load if not on_cell else 1e-13,
             f"{point.name}_v_cell": read if on_cell else 0.0,
@@ -216,6 +218,20 @@ def test_gains_known_ratio():
     assert points["ref_a0"]["copy_ohms"] == pytest.approx(60e3)
     ratios = pm.path_gain_ratios(points)
     assert all(value == pytest.approx(1.02) for value in ratios.values())
+
+
+def test_gains_leakage_beside_the_load():
+    points = pm.gains(nominal_values(ratio=1.0, leak=30e-12, column=12e-12), 1.8)
+    assert points["cell_b2"]["leak_amps"] == pytest.approx(30e-12, rel=1e-3)
+    assert points["cell_b2"]["column_amps"] == pytest.approx(12e-12, rel=1e-3)
+    assert points["ref_a1"]["column_amps"] == pytest.approx(12e-12, rel=1e-3)
+    # the gain is the mirror's, from the clamp's current, so the leakage does not move it
+    assert points["cell_b2"]["gain"] == pytest.approx(10 / 16)
+
+
+def test_gains_clamp_far_from_its_load_fails():
+    with pytest.raises(pm.ParameterError, match="clamp carries"):
+        pm.gains(nominal_values(leak=5e-9), 1.8)
 
 
 def test_gains_swapped_sign_fails():
@@ -248,7 +264,7 @@ def test_gains_deck_names_every_point():
     assert text.count("\nop\n") == len(pm.operating_points())
     for name in pm.op_names():
         assert f"print {name}\n" in text
-    assert "alter vl_rb dc=1.8" in text and "alter ncell rread=2e+06" in text
+    assert "alter vl_rb dc=1.8" in text and "alter ncell0 rread=2e+06" in text
 
 
 # Netlist and environment

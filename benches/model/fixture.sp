@@ -1,6 +1,9 @@
 * daesense blocks wired as in the core, without the core netlist, for the parameter benches
 * The deck that includes this file drives the logic-side nets l_* and sets .params vdd, rcell.
 
+* array bitlines, as in the convert bench (the path is relative to this file)
+.include ../include/bitline.sp
+
 * supply and read bias, as in the convert bench
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
@@ -17,23 +20,44 @@ XMbias_out ibias bias_ref bias_vdd bias_vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
 vpd pd_src 0 0
 rpd pd_src pd_pin 1k
 
-xdrivers vdd 0 pd_pin l_sel_cell l_sel_ref l_po_int l_po_dump l_rev_int l_rev_hold l_pre l_rb
-+ l_gate_low l_po_nin
-+ sel_cell sel_cell_b sel_ref sel_ref_b po_int po_int_b po_dump po_dump_b rev_int rev_int_b
+* cell 0 is the one read; the selects of its neighbours stay low
+vl_sel_cell1 l_sel_cell1 0 0
+vl_sel_cell2 l_sel_cell2 0 0
+vl_sel_cell3 l_sel_cell3 0 0
+
+xdrivers vdd 0 pd_pin l_sel_cell l_sel_cell1 l_sel_cell2 l_sel_cell3 l_sel_ref l_po_int l_po_dump
++ l_rev_int l_rev_hold l_pre l_rb l_gate_low l_po_nin
++ sel_cell0 sel_cell0_b sel_cell1 sel_cell1_b sel_cell2 sel_cell2_b sel_cell3 sel_cell3_b
++ sel_ref sel_ref_b po_int po_int_b po_dump po_dump_b rev_int rev_int_b
 + rev_hold rev_hold_b pre pre_b rb rb_b gate_low gate_low_b po_nin po_nin_b
-+ bl_low bl_low_b x_low x_low_b int_low int_low_b pd pd_b daesense_drivers
++ bl_low0 bl_low0_b bl_low1 bl_low1_b bl_low2 bl_low2_b bl_low3 bl_low3_b
++ x_low x_low_b int_low int_low_b pd pd_b daesense_drivers
 
 xbias vdd 0 ibias pd pd_b ib_ota ib_mirror ib_comp vt vp dump daesense_bias
 xota vdd 0 vread s g ib_ota daesense_ota
-xclamp 0 g d bl rf s sel_cell sel_ref gate_low bl_low x_low daesense_clamp
+* the clamp's current is read at its drain
+vd_probe d d_clamp 0
+xclamp 0 g d_clamp x rf s sel_ref gate_low x_low daesense_clamp
 
-* reference and cell, each behind a zero-volt probe
+* The column hangs on x behind a probe, so the current of its open switches can be read beside
+* the cell's.
+vx_probe x x_column 0
+xcolumn 0 x_column s blf0 bls0 blf1 bls1 blf2 bls2 blf3 bls3 sel_cell0 sel_cell1 sel_cell2 sel_cell3
++ bl_low0 bl_low1 bl_low2 bl_low3 daesense_column
+
+* reference and cells, the read one and the reference each behind a zero-volt probe
 xreference rf_load 0 daesense_reference
 vrf_probe rf rf_load 0
-.model cell threshold_memristor
-ncell bl_cell 0 cell rread={rcell}
-vbl_probe bl bl_cell 0
-cbl bl 0 0.5p
+.model memristor threshold_memristor
+xbitline0 blf0 bls0 bl0 bench_bitline
+xbitline1 blf1 bls1 bl1 bench_bitline
+xbitline2 blf2 bls2 bl2 bench_bitline
+xbitline3 blf3 bls3 bl3 bench_bitline
+ncell0 bl0_cell 0 memristor rread={rcell}
+vbl_probe bl0 bl0_cell 0
+ncell1 bl1 0 memristor rread=20k
+ncell2 bl2 0 memristor rread=20k
+ncell3 bl3 0 memristor rread=20k
 
 * The dump reaches the mirror through a probe, so the reversing output's current can be read
 * while it sinks from the dump.
@@ -54,7 +78,15 @@ cw_d d 0 20f
 cw_int int 0 30f
 cw_vt vt 0 20f
 cw_rf rf 0 30f
-cw_bl bl 0 20f
+cw_x x 0 20f
+cw_blf0 blf0 0 10f
+cw_bls0 bls0 0 10f
+cw_blf1 blf1 0 10f
+cw_bls1 bls1 0 10f
+cw_blf2 blf2 0 10f
+cw_bls2 bls2 0 10f
+cw_blf3 blf3 0 10f
+cw_bls3 bls3 0 10f
 
 * logic-side wires, as in the controller view
 cw_l_sel_cell l_sel_cell 0 10f

@@ -18,6 +18,10 @@ both slopes, the clamp offset, the read voltage and the capacitor value cancel i
 
 The code is 64 x k x Rref / Rcell with k = 1 in range A and 10 in range B.
 
+The front end serves a column of four cells, each on its own bitline, which share the converter
+in time. A single read converts one cell, and a scan converts all four in turn. Each cell has its
+own result register.
+
 ## Block diagram
 
 ```
@@ -29,20 +33,28 @@ The code is 64 x k x Rref / Rcell with k = 1 in range A and 10 in range B.
   |       | cascode   |      +---+---+      | 1 or 10 /16 |     | dump      |   +----v-------+
   |       +-----------+          | x        +-------------+     +-----+-----+   | comparator |--> CMP
   | sense                 force  |                                    | NIN     +------------+
-  +--[SS]--+--[SF]---------------+-------[RF]---+                +-----v----------+
-           |                                    |                | NMOS reversing |--> INT or dump
-           BL: cell, 0.5 pF bitline            Rref 60 kOhm      | mirror 1:1 or  |
-           |                                    |                | 10:1, held gate|
-          VSS                                  VSS               +----------------+
+  +--[SR]------+---[FR]----------+                               +-----v----------+
+  |            |                 |                               | NMOS reversing |--> INT or dump
+  |           Rref 60 kOhm       |                               | mirror 1:1 or  |
+  |            |                 |                               | 10:1, held gate|
+  |           VSS                |                               +----------------+
+  |                              |
+  |   column switch bank: for each bitline i = 0 to 3
+  +--[S_i]-- BLS_i    x --[F_i]-- BLF_i --[pull-down]-- VSS
+                |                   |
+                +---- joined at the array, cell i at the far end of the bitline
 
-  CLK, RST_N, START, RANGE_B --> controller (SystemVerilog) --> drivers --> switch gates
-  CMP --------------------------^            CODE[7:0], DONE, OVER, ERR <--
+  CLK, RST_N, START, RANGE_B, SCAN, CELL[1:0] --> controller (SystemVerilog) --> drivers --> switch gates
+  CMP --------------------------^      RADDR[1:0] --> CODE[7:0], OVER, ERR of one register; DONE
 ```
 
-Each load (the cell on BL, Rref) has a force switch from x and a sense switch to s, so the switch
-resistance sits inside the loop. The PMOS mirror's output branch is steered to the integrator
-while integrating, and into the reversing mirror, whose output sinks from the integrator, while
-de-integrating. The dump node is held at the trip voltage VT, so a node steered onto INT moves
+Each load (a cell's bitline, Rref) has a force switch from x and a sense switch to s, so the
+switch resistance sits inside the loop. A bitline has a force pin BLF_i and a sense pin BLS_i,
+which are joined at the array, at the far end of the bitline, so the bitline's own resistance is
+inside the loop too. An unselected bitline is held at VSS by its pull-down.
+
+The PMOS mirror's output branch is steered to the integrator while integrating, and into the
+reversing mirror, whose output sinks from the integrator, while de-integrating. The dump node is held at the trip voltage VT, so a node steered onto INT moves
 only by the integrated voltage.
 
 ## Layout
@@ -54,12 +66,15 @@ loop can still be broken at the clamp gate between the OTA and the clamp. The as
 blocks (`spice/daesense_core.sp`) is still a netlist, with estimated wire loads on the nets
 between them. The reference resistor is drawn too, so that the core's loop bench runs on drawn
 cells alone. The areas below are those of the drawn layout, from `signoff run
-signoff/daesense_core.toml` in the clean-clone CI run of commit a76ba5f.
+signoff/daesense_core.toml` in the clean-clone CI run of commit a76ba5f, except the clamp and the
+column, which come from `signoff run` of the two cells alone (DRC and LVS) when the column was
+drawn.
 
 | Block | Area (um2) | Arrangement |
 |---|---|---|
 | ota | 2081 | input pair as four fingers A B B A in its own well tied to the tail; sinks, cascodes and loads as mirrored pairs; 0.98 pF compensation MIM beside the output |
-| clamp | 155 | one row on a shared VSS rail; BL and Rref each have a force strap and a sense strap that meet only at their pin, and s runs 1.6 um clear of the force bus |
+| clamp | 103 | one row on a shared VSS rail; Rref has a force strap and a sense strap that meet only at its pin, and s runs 1.6 um clear of the force bus x |
+| column | 114 | four identical slices at a 3 um pitch, each a pull-down, a force switch and a sense switch; switch controls enter at the top edge and the bitline pins leave at the bottom; x and s are metal3 buses 1.9 um apart, and no strap or via is shared between force and sense |
 | mirror | 10198 | 26 PMOS units of four fingers in one common-centroid row round the always-on output unit, with a dummy unit at each end; 11 NMOS stacks in one common-centroid column round the output stack, with dummy rows; hold capacitor and its switches beside the column |
 | integrator | 12604 | twelve 29 um MIM units (20.4 pF) in one 4 x 3 array, INT on the top plates, bottom plates on VSS |
 | comparator | 1292 | input pair A B B A in its own well; tail, bias and second-stage sources as fingers of one diffusion |
@@ -67,7 +82,7 @@ signoff/daesense_core.toml` in the clean-clone CI run of commit a76ba5f.
 
 The areas are the figures of `signoff run signoff/daesense_core.toml`, which also finds no DRC
 error (KLayout's deck and Magic's full rules) and an LVS match in every block. The picture,
-from left to right ota, clamp, reference, comparator, mirror and integrator, is made by
+from left to right ota, clamp, column, reference, comparator, mirror and integrator, is made by
 `make layout-png` (`scripts/layout_png.py`).
 
 ![Drawn blocks](doc/layout.png)
@@ -80,7 +95,7 @@ as judged by `signoff run`. The figure is the one nearest its limit over the row
 resistances. A code error is counted beyond one LSB, so a negative figure is a code within one
 LSB of the ideal. Rows that are not built yet stand in `signoff/pending` with their reasons.
 
-The drawn blocks (ota, clamp, mirror, integrator, comparator and reference) are simulated from
+The drawn blocks (ota, clamp, column, mirror, integrator, comparator and reference) are simulated from
 their extracted layouts in every row. signoff calls a row "met on the schematic" when any block
 of its bench is still a schematic, which for the whole front end is the bias and the drivers
 (never drawn), so the Netlist column says which part is which.
@@ -154,37 +169,75 @@ controller's d_cosim library and the drawn core from source, runs `make test`, r
 |---|---|
 | `make sim RANGE=A R=47k` | one conversion at typical through `signoff sim ... convert`, printing the code, the ideal code, the error, the peak cell voltage, the supply current, the conversion time, OVER and ERR, and which blocks are extracted; verdicts are left to `signoff run` |
 | `make sim RANGE=B R=1.2M CORNER=ss TEMP=0` | the same at a named corner (tt, ss, ff) and temperature (0 to 70 C) |
-| `make mismatch RANGE=A` | the path gain ratio over 30 fixed mismatch seeds at typical |
+| `make sim RANGE=A R=47k CELL=2` | the same on cell 2 (CELL is 0 to 3, 0 by default); the other three bitlines hold 20 kOhm cells |
+| `make scan RANGE=B R=2M,20k,1G,200k` | one scan of the four cells (cell 0 first) through the scan bench, printing each cell's code, ideal code, error, OVER and ERR, the peak voltages of the selected and unselected bitlines and the scan time; CORNER and TEMP as for make sim |
+| `make mismatch RANGE=A` | the path gain ratio over 30 fixed mismatch seeds at typical, printing its range's sigma, 3 sigma and sample count; verdicts are left to `signoff run` |
 | `make test` | the Python tests (pytest, after `make extract`) and the controller's benches |
 | `make build` | the cell model (`build/models/memristor.osdi`), the controller's d_cosim library, and the controller synthesised to sky130_fd_sc_hd cells and written as SPICE (`build/logic/daesense_ctrl_cells.sp`) for the power-down bench |
-| `make layout` | the six drawn blocks from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/` |
+| `make layout` | the seven drawn blocks from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/` |
 | `make extract` | the extracted netlists of the drawn blocks in `build/extracted/`, through `signoff extract` (LVS included), for the device-geometry test |
 | `make layout-png` | `doc/layout.png` from that GDS, through KLayout |
 | `make pex` | convert at the six code-error resistances and the clamp loop at 20 kOhm and 2 MOhm, at typical, with the drawn blocks extracted |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives beyond the sign-off corners, outside CI; writes `doc/crossings.md` |
 | `make sweep` | the parameter bench and the model over both ranges at tt, ss and ff, the ten transistor points a corner and one conversion's waveforms (`scripts/sweep.py`, outside CI), then the datasheet's tables and plots; `python3 scripts/sweep.py --doc` writes them again from the last runs without simulating |
 
-R takes a unit: `47k`, `1.2M` (passed to ngspice as `1.2meg`, since ngspice reads M as milli) or
-`500ohm`. A value without a unit, an unknown range or an unknown corner stops with a message
-that names the allowed values.
+R takes a unit: `47k`, `1.2M` (passed to ngspice as `1.2meg`, since ngspice reads M as milli),
+`1G` or `500ohm`. A value without a unit, an unknown range, corner or cell, or a scan with other
+than four resistances stops with a message that names the allowed values.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| BL | analog | cell bitline, 50 mV while the cell is read, VSS otherwise |
+| BLF0 to BLF3 | analog | force line of bitline i, 50 mV while cell i is read, VSS otherwise |
+| BLS0 to BLS3 | analog | sense line of bitline i, joined to BLF_i at the array (at the cell for a single cell) |
 | VREAD | analog in | 50 mV read bias, high impedance |
 | IBIAS | analog in | 200 nA bias current into the front end, opened in power-down |
 | CLK | in | 1 MHz conversion clock |
 | RST_N | in | asynchronous reset, released two CLK edges after RST_N and PD are both inactive |
 | PD | in | power-down, which also resets the controller at once |
-| START | in | synchronous to CLK; the first rising edge that sees it high starts a conversion |
-| RANGE_B | in | synchronous to CLK; taken on the same edge as START (0 for range A, 1 for range B) |
-| CODE[7:0], DONE, OVER, ERR | out | result, valid flag, over-range, park error |
+| START | in | synchronous to CLK; the first rising edge that sees it high while DONE is high starts a read |
+| RANGE_B | in | synchronous to CLK; taken with START (0 for range A, 1 for range B), for every cell of a scan |
+| SCAN | in | synchronous to CLK; taken with START: 1 converts cells 0 to 3 in turn, 0 reads the cell CELL |
+| CELL[1:0] | in | synchronous to CLK; taken with START: the cell that a single read converts |
+| RADDR[1:0] | in | at any time: the result register shown on CODE, OVER and ERR |
+| CODE[7:0], OVER, ERR | out | the result register that RADDR selects: code, over-range, park error |
+| DONE | out | high whenever no read runs (after reset too); cleared by the edge that takes START |
 
-The edge that sees START high also clears DONE, OVER and ERR, so the previous code is never
-taken for the new one. RANGE_B may change on any later edge.
+## Column
+
+A single read converts the cell that CELL names and writes only that cell's register. A scan
+converts cells 0, 1, 2 and 3 in turn, in the range that RANGE_B gave, and writes each register as
+its conversion ends. An OVER or an ERR in one cell does not stop a scan. Every conversion of a
+scan runs from PRECHARGE exactly as a single read does, and a cell's bitline is switched onto the
+clamp only in SETTLE_CELL and INTEGRATE, with the clamp gate held low for the first clock, so each
+cell is approached from below.
+
+START is taken only while DONE is high, so a host that raises START with DONE low knows that it was
+ignored. The edge that takes START marks every register that the read will write as unconverted,
+and so does a reset or a power-down for all four. An unconverted register reads OVER and ERR both
+set with CODE 0, a pair that no conversion returns (ERR gives code 0 alone, OVER gives 255
+alone), so a register that was never written, or whose read was cut off, is never taken for an
+open cell.
+
+| Register state | CODE | OVER | ERR |
+|---|---|---|---|
+| converted, in range | 0 to 254 | 0 | 0 |
+| converted, over range | 255 | 1 | 0 |
+| converted, park error | 0 | 0 | 1 |
+| unconverted (after reset, power-down, or START until its conversion ends) | 0 | 1 | 1 |
+
+A conversion takes about 205 fixed clocks plus its de-integrate count, so a scan lasts at most
+about 2 ms at 1 MHz. The scans of the sign-off runs took 1.12 ms (range A: 20k, 200k, 63k, open)
+and 1.26 to 1.37 ms (range B: 2M, 20k, open, 200k, the 20 kOhm cell over range), from
+`signoff sim signoff/daesense.toml scan` at tt, ss and ff (schematic scan A, extracted core with
+schematic bias and drivers for scan B).
+
+An unselected bitline is held at VSS by its pull-down, so its cell sees nothing beyond the
+deselect edge, which takes the bitline from 50 mV through a dip below VSS back to VSS within
+100 ns. The open switches of the bank draw 16 pA beside a selected cell at ff and 70 C (parameter
+bench, schematic), against a budget of 250 pA, 1% of a 2 MOhm cell's current.
 
 ## Conversion
 

@@ -2,7 +2,9 @@
 
 daesense reads the resistance of one memristive cell of a compute-in-memory array and returns an
 8-bit code proportional to the cell's conductance relative to an on-chip 60 kOhm res_xhigh_po
-reference. It is built on SKY130 and runs from 1.62 to 1.98 V over 0 to 70 C.
+reference. It is built on SKY130 and runs from 1.62 to 1.98 V over 0 to 70 C. One front end
+serves a column of four cells, each on its own bitline, which it reads one at a time or in one
+scan.
 
 The converter is a ratioed dual slope. A regulated-cascode clamp holds the bitline at 50 mV, well
 below the cell's switching thresholds of +0.16 V and -0.15 V, and a range mirror carries the cell
@@ -29,18 +31,22 @@ the reference's simulated value at the same corner.
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | analog and always-on supply |
 | VSS | supply | 0 V | ground |
-| BL | analog | 50 mV while the cell is read, VSS otherwise | cell bitline, 0.5 pF of array bitline assumed |
+| BLF0 to BLF3 | analog | 50 mV while cell i is read, VSS otherwise | force line of bitline i; 200 Ohm and 0.5 pF of array bitline assumed |
+| BLS0 to BLS3 | analog | as BLF_i | sense line of bitline i, joined to BLF_i at the far end of the bitline |
 | VREAD | analog in | 50 mV | read bias, high impedance |
 | IBIAS | analog in | 200 nA into an NMOS diode | bias current, opened in power-down |
 | CLK | in | 0 to VDD, 1 MHz | conversion clock |
 | RST_N | in | 0 to VDD | asynchronous reset, active low |
 | PD | in | 0 to VDD | power-down, active high, also resets the controller |
-| START | in | 0 to VDD | synchronous to CLK, starts a conversion |
-| RANGE_B | in | 0 to VDD | synchronous to CLK, 0 for range A and 1 for range B |
-| CODE[7:0] | out | 0 to VDD | result, valid while DONE is high |
-| DONE | out | 0 to VDD | conversion finished |
-| OVER | out | 0 to VDD | over range, CODE is 255 |
-| ERR | out | 0 to VDD | the integrator did not park, CODE is 0 |
+| START | in | 0 to VDD | synchronous to CLK, starts a read while DONE is high |
+| RANGE_B | in | 0 to VDD | synchronous to CLK, 0 for range A and 1 for range B, taken with START |
+| SCAN | in | 0 to VDD | synchronous to CLK, taken with START: 1 reads cells 0 to 3 in turn |
+| CELL[1:0] | in | 0 to VDD | synchronous to CLK, taken with START: the cell of a single read |
+| RADDR[1:0] | in | 0 to VDD | any time: the result register shown on CODE, OVER and ERR |
+| CODE[7:0] | out | 0 to VDD | code of the register that RADDR selects |
+| DONE | out | 0 to VDD | high whenever no read runs |
+| OVER | out | 0 to VDD | over range, CODE is 255 (with ERR: unconverted) |
+| ERR | out | 0 to VDD | the integrator did not park, CODE is 0 (with OVER: unconverted) |
 
 The inputs are CMOS levels of VDD. The cell never sees more than 0.12 V (the specification's
 peak limit) over a conversion, its switching edges included.
@@ -91,7 +97,7 @@ PRECHARGE and PARK, and sits at 50 mV only while the cell is on the clamp.
 ## Electrical characteristics
 
 Each figure below comes from the last whole sign-off run of the front end. The transistor rows
-simulate the six drawn blocks (ota, clamp, mirror, integrator, comparator and reference) from
+simulate the seven drawn blocks (ota, clamp, column, mirror, integrator, comparator and reference) from
 their extracted layouts, with the bias and the drivers as schematic transistors and the
 controller as RTL in d_cosim. The power-down row has the controller as the kit's cells behind its
 header instead. The Source column says which applies, and "model" marks a figure of the Python
@@ -303,7 +309,7 @@ Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `sig
 
 ![Drawn blocks](layout.png)
 
-From left to right: ota, clamp, reference, comparator, mirror and integrator (`make layout-png`).
+From left to right: ota, clamp, column, reference, comparator, mirror and integrator (`make layout-png`).
 
 ## Using the front end
 
@@ -311,17 +317,32 @@ From left to right: ota, clamp, reference, comparator, mirror and integrator (`m
 released, the controller's reset is released two CLK edges later by flip-flops on the always-on
 supply, so the controller's rail is up before its state machine runs.
 
-**A read.** Set RANGE_B and raise START so that both are stable around a rising CLK edge. That
-edge captures RANGE_B and clears DONE, OVER and ERR, so a code left from the last read is never
-taken for the new one. RANGE_B may change on any later edge. Wait for DONE, then read CODE, OVER
-and ERR. They hold until the next START.
+**A read.** With DONE high, set RANGE_B, CELL and SCAN and raise START so that all are stable
+around a rising CLK edge. That edge captures them, clears DONE and marks every register that the
+read will write as unconverted (OVER and ERR both set, CODE 0), so a code left from an earlier read
+is never taken for the new one. They may change on any later edge. A START while DONE is low is
+ignored. Wait for DONE, then set RADDR to a cell and read CODE, OVER and ERR. They hold until the
+next START that writes that register, and RADDR may change at any time.
 
-| DONE | OVER | ERR | Meaning |
+| DONE | OVER | ERR | Meaning of the register that RADDR selects |
 |---|---|---|---|
-| 0 | - | - | conversion running |
+| 0 | - | - | a read is running |
 | 1 | 0 | 0 | CODE is the reading |
 | 1 | 1 | 0 | CODE is 255, the cell is below the range (read it in range A, or it is shorted) |
 | 1 | 0 | 1 | CODE is 0, INT did not park (CMP was low when PARK started, or PARK did not trip in 64 clocks) |
+| 1 | 1 | 1 | unconverted: never written since reset or power-down, or not part of the last read |
+
+**A scan.** With SCAN high, the edge that takes START converts cells 0, 1, 2 and 3 in turn in one
+range, each from PRECHARGE, and DONE rises once the fourth register is written. An over-range or
+an error in one cell does not stop the scan. A scan takes 4 x 176 fixed clocks plus the four PARK
+and DEINT times, at most about 2 ms at 1 MHz. The scans of the sign-off runs took 1116 us in range
+A (20k, 200k, 63k and open, tt) and 1262 to 1374 us in range B (2M, 20k, open and 200k, ff and
+ss), from `signoff sim signoff/daesense.toml scan` (range A on the schematic, range B with the
+drawn blocks extracted and the bias and drivers as schematic).
+
+**Unselected cells.** A bitline that is not read is held at VSS by its pull-down. When its select
+falls, the bitline goes from 50 mV through a dip below VSS back to VSS within 100 ns, and after
+that its cell saw at most 3.8 mV in the scans above. The selected cell saw at most 68 mV.
 
 Every conversion runs PRECHARGE and PARK, so the read after an over-range or an error read is
 right, and no recovery step is needed.

@@ -115,6 +115,16 @@ is given, and a row with its own supply and temperature added a second run. The 
 have their own bench name on the same deck, and make sim counts a run as done when the bench
 printed its figures.
 
+## Column
+
+**A parameter named like the cell's model.** convert gained the parameter `cell` (the cell read),
+and ngspice then put its value in place of the model name of every `N... cell rread=...` line
+("Unable to find definition of model 0.0"). The cell's model is now called `memristor`.
+
+**A deck that does not name its parameter.** The sign-off tool refused convert once rcell was only
+used inside the expressions that give the four cells their values, because it checks that the
+deck names `{rcell}`. The deck now sets `rcell_read={rcell}` and the expressions use that.
+
 ## Layout
 
 **Integrator units larger than the generator draws.** The schematic's ten 31.5 um MIM units
