@@ -125,6 +125,14 @@ and ngspice then put its value in place of the model name of every `N... cell rr
 used inside the expressions that give the four cells their values, because it checks that the
 deck names `{rcell}`. The deck now sets `rcell_read={rcell}` and the expressions use that.
 
+**Rref's top at -1.66 V after a supply ramp.** With the column in place, the supply-ramp case
+(range B, 2 MOhm, ss) read 0.70 V on the cell. The operating point at zero supply, with every
+switch open, put the top of Rref at -1.66 V, because the kit's res_xhigh_po turns its body
+resistance negative at large voltages, and the junctions then held s, x and the bitlines some
+0.6 V below VSS through the whole run. The whole-front-end benches now give ngspice a nodeset of
+0 V on rf, its only real solution, and the case reads 54.8 mV (`signoff sim signoff/daesense.toml
+convert_edge --corner ss --at range_b=1 --at rcell=2meg --at supply_ramp=1 --at vdd=1.98`).
+
 ## Layout
 
 **Integrator units larger than the generator draws.** The schematic's ten 31.5 um MIM units
