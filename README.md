@@ -249,7 +249,7 @@ bench, schematic), against a budget of 250 pA, 1% of a 2 MOhm cell's current.
 | INTEGRATE | 64 | cell | INT | reversing gate held |
 | SETTLE_REF | 16 | Rref, cell also for the first clock | dump for the first clock, then the reversing mirror | reversing gate held for the first clock |
 | DEINT | to the trip, at most 255 | Rref | reversing mirror | counted and rounded |
-| DONE | - | Rref | reversing mirror | code held, BL at VSS |
+| DONE | - | Rref | reversing mirror | code held, every bitline at VSS |
 
 PARK and DEINT both stop on the comparator without waiting for a clock, from the same direction
 and at the same slope, so the comparator's offset and delay cancel. The count is rounded to the
@@ -270,7 +270,7 @@ comes near this (the smallest is 14.6 in hot silicon). These figures come from `
 same at 7meg with the integrator and comparator extracted and the other blocks as schematic.
 
 In power-down IBIAS is opened at the front end, the controller's rail is switched off by a
-pfet_01v8_hvt header, and the drivers force BL, x, the clamp gate and INT to VSS with every load
+pfet_01v8_hvt header, and the drivers force every bitline, x, the clamp gate and INT to VSS with every load
 switch open. PD resets the controller at once. Two flip-flops on the always-on supply
 (rtl/daesense_reset_sync.sv) release that reset two CLK edges after PD and RST_N are both
 inactive, so the controller's rail is back before its state machine runs.
@@ -285,7 +285,9 @@ ff and 70 C, nearly all of it those two flip-flops (`signoff sim signoff/daesens
 
 `daesense/model.py` computes one conversion term by term as the circuit makes it: the ideal
 ratio 64 x k x Rref / Rcell, the read bias held on the cell against that on Rref, the path gain
-ratio at the cell's current, INT's capacitance in each phase, leakage while INT floats and in
+ratio at the cell's current, the current that the clamp carries beside its load in each phase
+(the open switches of the column and the pull-downs, read at the clamp's drain in the parameter
+bench, so the gains are the mirror's alone), INT's capacitance in each phase, leakage while INT floats and in
 the de-integrate slope, the charge that the phase edges put on INT, the comparator's delay at
 the PARK and DEINT slopes (which cancel only as far as the slopes are equal), its hysteresis,
 the reversing mirror's settling at the start of DEINT, and the controller's rounding, latency
@@ -324,8 +326,9 @@ reset release through the stock OpenROAD flow for sky130hd at 1 MHz, from synthe
 routed and filled block, and `scripts/logic_timing.tcl` then times the result at the kit's slow
 (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. It prints the
 worst setup and hold slack of both corners and the routing and antenna violations.
-`rtl/daesense_ctrl.sdc` gives each port its constraint with the reason: START and RANGE_B are
-launched on the falling clock edge, the comparator input is asynchronous and bounded only by its
+`rtl/daesense_ctrl.sdc` gives each port its constraint with the reason: START, RANGE_B, SCAN and
+CELL are launched on the falling clock edge, RADDR is asynchronous and its path to CODE, OVER and
+ERR is bounded at 20 ns, the comparator input is asynchronous and bounded only by its
 wire delay, the asynchronous stop rev_int = race && cmp has its own bounds, and PD and RST_N are
 asynchronous resets released by the two always-on flip-flops. The flow's `make lvs` fails as
 installed, so it is not run.
