@@ -66,9 +66,7 @@ loop can still be broken at the clamp gate between the OTA and the clamp. The as
 blocks (`spice/daesense_core.sp`) is still a netlist, with estimated wire loads on the nets
 between them. The reference resistor is drawn too, so that the core's loop bench runs on drawn
 cells alone. The areas below are those of the drawn layout, from `signoff run
-signoff/daesense_core.toml` in the clean-clone CI run of commit a76ba5f, except the clamp and the
-column, which come from `signoff run` of the two cells alone (DRC and LVS) when the column was
-drawn.
+signoff/daesense_core.toml` in the clean-clone CI run of commit 58ca571.
 
 | Block | Area (um2) | Arrangement |
 |---|---|---|
@@ -102,7 +100,7 @@ of its bench is still a schematic, which for the whole front end is the bias and
 
 <!-- results begin: written by scripts/results_table.py -->
 
-Run: signoff run signoff/daesense.toml of commit 3d87f2e and signoff run signoff/daesense_core.toml of commit acc938a, both on 2026-12-24; the drawn blocks from their extracted layouts, the bias and drivers as schematic transistors, the controller as RTL in d_cosim except in the power-down bench, where it is the synthesised kit cells.
+Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.toml in the clean-clone CI run of commit 58ca571 (bash .ci/run, empty HOME, 2513 s) on 2026-12-24; the drawn blocks (column included) from their extracted layouts, the bias and drivers as schematic transistors, the controller as RTL in d_cosim except in the power-down bench, where it is the synthesised kit cells.
 
 | Row | Limit | Figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -112,29 +110,36 @@ Run: signoff run signoff/daesense.toml of commit 3d87f2e and signoff run signoff
 | Code error, range B, 200k 630k 2M, beyond 1 LSB | at most 3 | -0.015057 | % of reading beyond 1 LSB | tt range_b=1 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
 | Cell path against reference path gain error, range A, mismatch | at least -4, at most 4 | 2.6237 | % | tt range_b=0, 3sigma of 30 samples | extracted | met |
 | Cell path against reference path gain error, range B, mismatch | at least -4, at most 4 | 1.6343 | % | tt range_b=1, 3sigma of 30 samples | extracted | met |
-| Peak cell voltage magnitude over a conversion, range A | at most 0.12 | 0.056105 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude over a conversion, range B | at most 0.12 | 0.056219 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
-| Clamp loop phase margin, 20 kOhm and 2 MOhm cell loads | at least 55 | 69.188 | deg | ff rcell=2meg | extracted | met |
-| Mean supply current over a conversion, range A, 20 kOhm | at most 12 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic |
-| Supply current in power-down, fast corner, 70 C | at most 100 | 0.66692 | nA | ff | extracted core, schematic bias and drivers, controller as kit cells | met on the schematic |
-| Code noise sigma at 2 MOhm, model, estimate from .noise | at most 0.5 | 0.18599 | LSB | ss | model, from .noise of the extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude over a conversion, range A | at most 0.12 | 0.055031 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude over a conversion, range B | at most 0.12 | 0.055137 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
+| Clamp loop phase margin, 20 kOhm and 2 MOhm cell loads | at least 55 | 65.722 | deg | ff rcell=2meg | extracted | met |
+| Mean supply current over a conversion, range A, 20 kOhm | at most 12 | 3.3015 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic |
+| Supply current in power-down, fast corner, 70 C | at most 100 | 0.69852 | nA | ff | extracted core, schematic bias and drivers, controller as kit cells | met on the schematic |
+| Code noise sigma at 2 MOhm, model, estimate from .noise | at most 0.5 | 0.18597 | LSB | ss | model, from .noise of the extracted core, schematic bias and drivers | met on the schematic |
 | Model against transistors, five resistances per range, worst code difference | at most 2 | 1 | LSB | tt | model against the extracted core, schematic bias and drivers | met on the schematic |
 | Controller self-checking bench around the front-end model, failed checks | at most 0 | 0 |  | tt | RTL | met |
 | Controller reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | RTL | met |
-| Controller setup slack, slow and fast corners, 5% derate, routed | at least 0 | 3.5949 | ns | tt | routed sky130_fd_sc_hd cells | met |
-| Controller hold slack, slow and fast corners, 5% derate, routed | at least 0 | 0.2403 | ns | tt | routed sky130_fd_sc_hd cells | met |
+| Controller setup slack, slow and fast corners, 5% derate, routed | at least 0 | 3.5733 | ns | tt | routed sky130_fd_sc_hd cells | met |
+| Controller hold slack, slow and fast corners, 5% derate, routed | at least 0 | 0.2432 | ns | tt | routed sky130_fd_sc_hd cells | met |
 | Controller routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | routed sky130_fd_sc_hd cells | met |
 | code_error_a_stretch | at most 1.5 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
 | code_error_b_stretch | at most 1.5 | -0.015057 | % of reading beyond 1 LSB | tt range_b=1 rcell=200k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
-| supply_current_stretch | at most 6 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
+| supply_current_stretch | at most 6 | 3.3015 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
 | A 20 kOhm cell read in range B at 1.62 V and 70 C ends with OVER set | at least 1 | 1 |  | tt range_b=1 rcell=20k temp=70 vdd=1.62 | extracted core, schematic bias and drivers | met on the schematic |
 | An open cell (1 GOhm) in range B reads code 0 | at most 0 | 0 |  | tt range_b=1 rcell=1000meg | extracted core, schematic bias and drivers | met on the schematic |
 | Code error of a 150 kOhm read in range A directly after its over-range read in range B | at most 3 | -1.4632 | % of reading beyond 1 LSB | ss rcell=150k | extracted core, schematic bias and drivers | met on the schematic |
 | Code error of a 47 kOhm read after 2 us of power-down in INTEGRATE with RST_N high | at most 3 | -0.82725 | % of reading beyond 1 LSB | ff pd_pulse=175.3 range_b=0 rcell=47k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from a 10 us supply ramp to 1.98 V to the end of a conversion, range B, 2 MOhm | at most 0.12 | 0.056219 | V | ff range_b=1 rcell=2meg supply_ramp=1 vdd=1.98 | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range A | at most 0.12 | 0.056105 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range B | at most 0.12 | 0.056219 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
-| Clamp loop phase margin of the drawn core, 20 kOhm and 2 MOhm cell loads | at least 55 | 69.188 | deg | ff rcell=2meg | extracted | met |
+| Peak cell voltage magnitude from a 10 us supply ramp to 1.98 V to the end of a conversion, range B, 2 MOhm | at most 0.12 | 0.055137 | V | ff range_b=1 rcell=2meg supply_ramp=1 vdd=1.98 | extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range A | at most 0.12 | 0.055031 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range B | at most 0.12 | 0.055137 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
+| Worst code error of the in-range cells of a range B scan, beyond 1 LSB | at most 3 | -0.12249 | % of reading beyond 1 LSB | ss range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Worst code error of the in-range cells of a range A scan, beyond 1 LSB | at most 3 | -0.50586 | % of reading beyond 1 LSB | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted core, schematic bias and drivers | met on the schematic |
+| Cells of a range B scan that break the flags: the open cell reads 0, the 20 kOhm cell 255 with OVER | at most 0 | 0 |  | ss range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak voltage magnitude of the selected bitline's cell over a range B scan | at most 0.12 | 0.067768 | V | ff range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak voltage magnitude of every unselected bitline's cell over a range B scan, from 100 ns after its select falls | at most 0.12 | 0.0037938 | V | ff range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
+| Peak voltage magnitude of the selected bitline's cell over a range A scan | at most 0.12 | 0.067565 | V | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted core, schematic bias and drivers | met on the schematic |
+| Peak voltage magnitude of every unselected bitline's cell over a range A scan, from 100 ns after its select falls | at most 0.12 | 0.0027308 | V | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted core, schematic bias and drivers | met on the schematic |
+| Clamp loop phase margin of the drawn core, 20 kOhm and 2 MOhm cell loads | at least 55 | 65.722 | deg | ff rcell=2meg | extracted | met |
 
 <!-- results end -->
 
@@ -229,15 +234,16 @@ open cell.
 | unconverted (after reset, power-down, or START until its conversion ends) | 0 | 1 | 1 |
 
 A conversion takes about 205 fixed clocks plus its de-integrate count, so a scan lasts at most
-about 2 ms at 1 MHz. The scans of the sign-off runs took 1.12 ms (range A: 20k, 200k, 63k, open)
-and 1.26 to 1.37 ms (range B: 2M, 20k, open, 200k, the 20 kOhm cell over range), from
-`signoff sim signoff/daesense.toml scan` at tt, ss and ff (schematic scan A, extracted core with
-schematic bias and drivers for scan B).
+about 2 ms at 1 MHz. The scans of the clean-clone CI run of commit 58ca571 took 1.12 ms (range A,
+tt: 20k, 200k, 63k and open) and 1.26 to 1.37 ms (range B, ff and ss: 2M, 20k, open and 200k, the
+20 kOhm cell over range), with the drawn blocks extracted and the bias and drivers as schematic.
 
 An unselected bitline is held at VSS by its pull-down, so its cell sees nothing beyond the
 deselect edge, which takes the bitline from 50 mV through a dip below VSS back to VSS within
-100 ns. The open switches of the bank draw 16 pA beside a selected cell at ff and 70 C (parameter
-bench, schematic), against a budget of 250 pA, 1% of a 2 MOhm cell's current.
+100 ns. The open switches of the bank draw 16 pA beside a selected cell at ff and 70 C, against a budget
+of 250 pA, 1% of a 2 MOhm cell's current (parameter bench of `signoff sim signoff/daesense.toml
+model_noise --corner ff --schematic`, every block as schematic). With the bank on x and s, the
+drawn core's loop keeps a phase margin of 65.7 degrees or more (extracted, same CI run).
 
 ## Conversion
 
@@ -354,6 +360,13 @@ Memristors" (a master's thesis of Anhui Polytechnic University, in Chinese), sec
 equations (2-27) to (2-31).
 
 ## Run times
+
+The clean-clone CI run of commit 58ca571 (`bash .ci/run`, empty HOME, `DAESENSE_WORKERS=3`) took
+2513 s on 8 cores, more than the 30 minutes that CI aims at: `signoff run signoff/daesense.toml`
+took 2060 s for its rows and 352 s for its two planted faults, and `signoff run
+signoff/daesense_core.toml` under a minute. The three scans ran 596 to 754 s each, side by side,
+and started last, some 21 minutes into the rows, so they sit on the critical path; no fault
+reruns a scan.
 
 These are benchmarks of single runs on this machine (8 cores), not timed tests. One conversion
 transient (`make sim RANGE=A R=47k`, tt, one single-threaded ngspice run that stops after DONE)

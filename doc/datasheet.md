@@ -335,14 +335,14 @@ next START that writes that register, and RADDR may change at any time.
 **A scan.** With SCAN high, the edge that takes START converts cells 0, 1, 2 and 3 in turn in one
 range, each from PRECHARGE, and DONE rises once the fourth register is written. An over-range or
 an error in one cell does not stop the scan. A scan takes 4 x 176 fixed clocks plus the four PARK
-and DEINT times, at most about 2 ms at 1 MHz. The scans of the sign-off runs took 1116 us in range
-A (20k, 200k, 63k and open, tt) and 1262 to 1374 us in range B (2M, 20k, open and 200k, ff and
-ss), from `signoff sim signoff/daesense.toml scan` (range A on the schematic, range B with the
-drawn blocks extracted and the bias and drivers as schematic).
+and DEINT times, at most about 2 ms at 1 MHz. The scans of the clean-clone CI run of commit 58ca571 took 1120 us
+in range A (20k, 200k, 63k and open, tt) and 1262 to 1374 us in range B (2M, 20k, open and 200k,
+ff and ss), with the drawn blocks extracted and the bias and drivers as schematic.
 
 **Unselected cells.** A bitline that is not read is held at VSS by its pull-down. When its select
 falls, the bitline goes from 50 mV through a dip below VSS back to VSS within 100 ns, and after
-that its cell saw at most 3.8 mV in the scans above. The selected cell saw at most 68 mV.
+that its cell saw at most 3.8 mV in the scans above. The selected cell saw at most 68 mV (range
+B, ff).
 
 Every conversion runs PRECHARGE and PARK, so the read after an over-range or an error read is
 right, and no recovery step is needed.
