@@ -155,11 +155,9 @@ def interpolate(points, x, logarithmic=False):
     return ys[-1]
 
 
-def clamp_reference(path, reference_amps, level):
-    """The clamp's current with Rref on it: Rref's and the leakage beside it."""
-    if not path.reference_leakage:
-        return reference_amps
-    return reference_amps + interpolate(path.reference_leakage, level)
+def beside_load(leakage, x, logarithmic=False):
+    """Leakage that the clamp carries beside its load, nothing where none was measured."""
+    return interpolate(leakage, x, logarithmic) if leakage else 0.0
 
 
 def controller_code(fall_seconds, clock_seconds):
@@ -207,7 +205,7 @@ def convert(rcell, range_b, parameters=DESIGN):
 
     # INTEGRATE: the output branch carries the cell path's gain at this current onto INT
     cell_gain = interpolate(path.cell_gains, cell_amps, logarithmic=True)
-    cell_leak = interpolate(path.cell_leakage, cell_amps, logarithmic=True) if path.cell_leakage else 0.0
+    cell_leak = beside_load(path.cell_leakage, cell_amps, logarithmic=True)
     integrated = INTEGRATE_CLOCKS * clock * (cell_amps + cell_leak) * cell_gain
     integrated_volts = integrated / path.integrate_farads
 
@@ -220,7 +218,8 @@ def convert(rcell, range_b, parameters=DESIGN):
 
     # PARK: INT falls from VP at the reference slope and stops one comparator delay past the trip
     park_level = (p.precharge_volts - p.trip_volts) / 2
-    park_slope = (clamp_reference(path, reference_amps, park_level) * interpolate(path.reference_gains, park_level)
+    park_clamp = reference_amps + beside_load(path.reference_leakage, park_level)
+    park_slope = (park_clamp * interpolate(path.reference_gains, park_level)
                   - interpolate(p.int_leakage, park_level)) / path.deint_farads
     park_undershoot = park_slope * path.park_delay_seconds
 
@@ -228,7 +227,7 @@ def convert(rcell, range_b, parameters=DESIGN):
     start = integrated_volts + floating_volts - park_undershoot
     deint_level = max(start, 0.0) / 2
     reference_gain = interpolate(path.reference_gains, deint_level)
-    deint_clamp = clamp_reference(path, reference_amps, deint_level)
+    deint_clamp = reference_amps + beside_load(path.reference_leakage, deint_level)
     deint_slope = (deint_clamp * reference_gain - interpolate(p.int_leakage, deint_level)) / path.deint_farads
 
     # CMP rose only if INT passed the rising trip, a hysteresis above the falling one

@@ -308,7 +308,7 @@ def gains(values, vdd):
         if abs(gain / nominal - 1) > 0.3:
             raise ParameterError(f"{point.name}: gain {gain:.5f} is far from {nominal:.5f}")
         result[point.name] = {"gain": abs(gain), "load_amps": load_amps, "load_volts": load_volts,
-                              "leak_amps": leak_amps, "column_amps": column_amps,
+                              "clamp_amps": value["i_clamp"], "leak_amps": leak_amps, "column_amps": column_amps,
                               "trip": value["v_trip"], "precharge": value["v_pre"], "level": point.level,
                               "copy_ohms": -0.05 / value["i_copy"], "rcell": point.rcell, "range_b": point.range_b}
     return result
@@ -681,9 +681,9 @@ def measure(corner, folder, samples=MISMATCH_SAMPLES, worker_count=None, slots=N
         schedule = Schedule.plan(range_b, reference["trip"], reference["precharge"], reference["load_amps"])
         vectors = _run_raw(sequence_deck(corner, schedule), folder / f"sequence_{tag}", "sequence.raw", slots)
         cell = points[f"cell_{tag}{CELLS[range_b].index(SEQUENCE_CELL[range_b])}"]
-        integrate_amps = (cell["load_amps"] + cell["leak_amps"]) * cell["gain"]
+        integrate_amps = cell["clamp_amps"] * cell["gain"]
         level = ideal_code(DESIGN.rref_ohms, SEQUENCE_CELL[range_b], range_b) * NOMINAL_LSB_VOLTS / 2
-        deint_amps = (reference["load_amps"] + reference["leak_amps"]) * _line(
+        deint_amps = reference["clamp_amps"] * _line(
             [(points[f"ref_{tag}{index}"]["level"], points[f"ref_{tag}{index}"]["gain"]) for index in (0, 1)], level)
         return sequence_figures(vectors, schedule, corner.vdd, integrate_amps, deint_amps)
 
