@@ -38,7 +38,7 @@ bobserve done_norm 0 v=u(time - {observe_from}) * v(done) / {vdd}
 robserve done_norm done_slow 1meg
 cobserve done_slow 0 1p
 
-.save v(bl0) v(bl1) v(bl2) v(bl3) i(vdd) v(xdut.int) v(xdut.cmp) v(xdut.po_int) v(xdut.rev_int) i(vrf_copy)
+.save v(bl0) v(bl1) v(bl2) v(bl3) i(vdd) v(xdut.xcore.int) v(xdut.cmp) v(xdut.xcore.po_int) v(xdut.xcore.rev_int) i(vrf_copy)
 .save v(start) v(done_slow) v(done) v(over) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control

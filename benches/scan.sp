@@ -26,7 +26,7 @@ bobserve done_norm 0 v=u(time - 22e-6) * v(done) / {vdd}
 robserve done_norm done_slow 1meg
 cobserve done_slow 0 6p
 
-.save v(bl0) v(bl1) v(bl2) v(bl3) v(xdut.sel_cell0) v(xdut.sel_cell1) v(xdut.sel_cell2) v(xdut.sel_cell3)
+.save v(bl0) v(bl1) v(bl2) v(bl3) v(xdut.xcore.sel_cell0) v(xdut.xcore.sel_cell1) v(xdut.xcore.sel_cell2) v(xdut.xcore.sel_cell3)
 .save i(vrf_copy) v(start) v(done_slow) v(done) v(over) v(err) v(raddr0) v(raddr1)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 

@@ -1,16 +1,6 @@
-settle: cell path current into INT over INTEGRATE against its operating point
+settle: cell path current into INT over INTEGRATE against its operating point, on the drawn front end
 .param vdd=1.8 range_b=1 rcell=2meg
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include spice/daesense_bias.sp
-.include spice/daesense_ota.sp
-.include spice/daesense_clamp.sp
-.include spice/daesense_column.sp
-.include spice/daesense_reference.sp
-.include spice/daesense_mirror.sp
-.include spice/daesense_integrator.sp
-.include spice/daesense_comparator.sp
-.include spice/daesense_drivers.sp
-.include spice/daesense_core.sp
 .include benches/include/bitline.sp
 
 * supply, read bias and system bias, as in the convert bench
@@ -33,8 +23,6 @@ ncell0 bl0 0 memristor rread={rcell}
 ncell1 bl1 0 memristor rread=20k
 ncell2 bl2 0 memristor rread=20k
 ncell3 bl3 0 memristor rread=20k
-xreference rf 0 daesense_reference
-.nodeset v(rf)=0
 
 * INT held 25 mV above the trip reference, the middle of a 2 MOhm integration in range B
 ehold int_trip 0 vt 0 1
@@ -70,19 +58,11 @@ rl_pre l_pre_s l_pre 1k
 rl_rb l_rb_s l_rb 1k
 rl_pd l_pd_s l_pd 1k
 
-xdrivers vdd 0 l_pd l_sel_cell l_off l_off l_off l_sel_ref l_po_int l_po_dump
-+ l_rev_int l_rev_hold l_pre l_rb l_gate_low l_po_nin
-+ sel_cell0 sel_cell0_b sel_cell1 sel_cell1_b sel_cell2 sel_cell2_b sel_cell3 sel_cell3_b
-+ sel_ref sel_ref_b po_int po_int_b po_dump po_dump_b rev_int rev_int_b
-+ rev_hold rev_hold_b pre pre_b rb rb_b gate_low gate_low_b po_nin po_nin_b
-+ bl_low0 bl_low0_b bl_low1 bl_low1_b bl_low2 bl_low2_b bl_low3 bl_low3_b
-+ x_low x_low_b int_low int_low_b pd_a pd_a_b daesense_drivers
-xbias vdd 0 ibias pd_a pd_a_b ib_ota ib_mirror ib_comp vt vp dump daesense_bias
-xcore vdd 0 blf0 bls0 blf1 bls1 blf2 bls2 blf3 bls3 rf vread int vt vp dump cmp
-+ ib_ota ib_mirror ib_comp pd_a pd_a_b sel_cell0 sel_cell1 sel_cell2 sel_cell3 sel_ref gate_low
-+ bl_low0 bl_low1 bl_low2 bl_low3 x_low
-+ rb rb_b po_int po_int_b po_nin po_nin_b po_dump po_dump_b rev_int rev_int_b rev_hold rev_hold_b
-+ pre pre_b int_low int_low_b daesense_core
+* INT and VT are brought out of the macro by benches/macro_bench.py, so that INT can be held.
+xcore vdd 0 blf0 bls0 blf1 bls1 blf2 bls2 blf3 bls3 vread ibias l_pd cmp
++ l_sel_cell l_off l_off l_off l_sel_ref l_po_int l_po_dump l_rev_int
++ l_rev_hold l_pre l_rb l_gate_low l_po_nin int vt daesense_core
+.nodeset v(xcore.rf)=0
 ccmp cmp 0 10f
 
 .save i(vhold)

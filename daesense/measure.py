@@ -121,7 +121,7 @@ def check_cell(text):
 def measure_conversion(vectors, rcell, range_b, vdd, cell=0):
     time = _time(vectors)
     bitline = _vector(vectors, f"v(bl{check_cell(cell)})")
-    integrator = _vector(vectors, "v(xdut.int)")
+    integrator = _vector(vectors, "v(xdut.xcore.int)")
     supply = -_vector(vectors, "i(vdd)")
     reference = _vector(vectors, "i(vrf_copy)")
     done = _vector(vectors, "v(done)")
@@ -140,14 +140,14 @@ def measure_conversion(vectors, rcell, range_b, vdd, cell=0):
 
     # The integrator must rise while the output branch is on it and fall while the reversing
     # mirror sinks from it; a swapped polarity would still give a code, a wrong one.
-    integrate = _windows(time, _vector(vectors, "v(xdut.po_int)"), vdd / 2)
+    integrate = _windows(time, _vector(vectors, "v(xdut.xcore.po_int)"), vdd / 2)
     if not integrate:
         raise MeasurementError("no INTEGRATE phase (po_int never high)")
     for begin, end in integrate:
         rise = np.interp(end, time, integrator) - np.interp(begin, time, integrator)
         if ideal >= 2 and rise <= 0:
             raise MeasurementError(f"integration polarity swapped: INT moved {rise * 1e3:.1f} mV while integrating")
-    for begin, end in _windows(time, _vector(vectors, "v(xdut.rev_int)"), vdd / 2):
+    for begin, end in _windows(time, _vector(vectors, "v(xdut.xcore.rev_int)"), vdd / 2):
         fall = np.interp(begin, time, integrator) - np.interp(end, time, integrator)
         if end - begin > 2e-6 and fall < 0:
             raise MeasurementError(f"de-integration polarity swapped: INT rose {-fall * 1e3:.1f} mV")
@@ -241,7 +241,7 @@ def _bitline_peaks(vectors, time, span, vdd):
     selected_peaks, unselected_peaks = [], []
     for cell in range(CELLS):
         bitline = np.abs(_vector(vectors, f"v(bl{cell})"))
-        selected = _vector(vectors, f"v(xdut.sel_cell{cell})") > vdd / 2
+        selected = _vector(vectors, f"v(xdut.xcore.sel_cell{cell})") > vdd / 2
         if not np.any(selected & span):
             raise MeasurementError(f"cell {cell} is never selected between START and DONE")
 

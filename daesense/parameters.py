@@ -31,6 +31,7 @@ BLOCKS = {
     "daesense_integrator": "mos",
     "daesense_comparator": "mos",
     "daesense_drivers": "mos",
+    "daesense_core": "mos",
 }
 
 # the sign-off tool's own ngspice settings, so that block and whole-circuit runs agree

@@ -71,6 +71,7 @@ proc via {from to x y} {
 # Port label on a metal, at a point over its terminal. The label needs a shape of the top
 # cell under it, so a small patch is painted there.
 proc pin {name layer x y index} {
+    dict set ::pins $::drawing $name [list $layer $x $y]
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     box values [nm $x]i [nm $y]i [nm $x]i [nm $y]i
     label $name FreeSans 0.5um 0 0 0 c $layer
@@ -78,6 +79,7 @@ proc pin {name layer x y index} {
 }
 
 proc begin_cell {name} {
+    set ::drawing $name
     load $name -silent
     select top cell
     erase
@@ -100,11 +102,18 @@ foreach block $blocks {
     source [file join $here daesense_$block.tcl]
 }
 
+# The macro is assembled only when every block has been drawn.
+set cells [lmap block $blocks {string cat daesense_ $block}]
+if {![info exists env(DAESENSE_BLOCKS)]} {
+    source [file join $here daesense_assembly.tcl]
+    lappend cells daesense_core
+}
+
 file mkdir $output
 cd $output
 writeall force
-foreach block $blocks {
-    load daesense_$block
-    gds write daesense_$block
+foreach cell $cells {
+    load $cell
+    gds write $cell
 }
 quit -noprompt

@@ -3,8 +3,8 @@
 import numpy as np
 
 VDD = 1.8
-NAMES = ["time", "v(bl0)", "v(bl1)", "v(bl2)", "v(bl3)", "i(vdd)", "v(xdut.int)", "v(xdut.cmp)", "v(xdut.po_int)",
-         "v(xdut.rev_int)", "i(vrf_copy)", "v(start)", "v(done)", "v(over)", "v(err)"] + [f"v(code{bit})" for bit in range(8)]
+NAMES = ["time", "v(bl0)", "v(bl1)", "v(bl2)", "v(bl3)", "i(vdd)", "v(xdut.xcore.int)", "v(xdut.cmp)", "v(xdut.xcore.po_int)",
+         "v(xdut.xcore.rev_int)", "i(vrf_copy)", "v(start)", "v(done)", "v(over)", "v(err)"] + [f"v(code{bit})" for bit in range(8)]
 
 
 def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06, cell=0):
@@ -22,10 +22,10 @@ def conversion(code, rref=60e3, polarity=1.0, supply_ua=4.0, peak=0.06, cell=0):
     slope = 2.6e-3 * code / 64e-6
     level = 0.45 + polarity * slope * np.clip(time - 200e-6, 0, 64e-6)
     level -= 2.6e-3 * np.clip(time - 280e-6, 0, code * 1e-6) / 1e-6
-    vectors["v(xdut.int)"] = level
+    vectors["v(xdut.xcore.int)"] = level
     vectors["v(start)"] = np.where((time > 20.6e-6) & (time < 21.6e-6), VDD, 0.0)
-    vectors["v(xdut.po_int)"] = np.where(integrate, VDD, 0.0)
-    vectors["v(xdut.rev_int)"] = np.where(deintegrate, VDD, 0.0)
+    vectors["v(xdut.xcore.po_int)"] = np.where(integrate, VDD, 0.0)
+    vectors["v(xdut.xcore.rev_int)"] = np.where(deintegrate, VDD, 0.0)
     done = time >= 290e-6 + code * 1e-6
     vectors["v(done)"] = np.where(done | ((time > 10.6e-6) & (time < 21e-6)), VDD, 0.0)
     for bit in range(8):

@@ -48,7 +48,7 @@ def scan(registers, rref=60e3, selected_bumps=(), bumps=(), end=END):
     # select drives and bitlines
     for cell, (begin, end_of_select) in enumerate(SELECTED):
         selected = (time >= begin) & (time < end_of_select)
-        vectors[f"v(xdut.sel_cell{cell})"] = np.where(selected, VDD, 0.0)
+        vectors[f"v(xdut.xcore.sel_cell{cell})"] = np.where(selected, VDD, 0.0)
         vectors[f"v(bl{cell})"] = np.where(selected, 0.05, 0.0)
     for cell, volts in selected_bumps:
         begin, end_of_select = SELECTED[cell]

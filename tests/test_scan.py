@@ -155,8 +155,8 @@ def test_peaks_belong_to_their_own_bitline_and_span():
 def test_selections_outside_the_scan_are_left_out():
     vectors = scan(MIXED_REGISTERS, bumps=[(0, 13e-6, 0.5), (2, DONE_AT + 5e-6, 0.4)])
     time = vectors["time"]
-    vectors["v(xdut.sel_cell0)"][(time > 12e-6) & (time < 15e-6)] = VDD
-    vectors["v(xdut.sel_cell2)"][(time > DONE_AT + 4e-6) & (time < DONE_AT + 6e-6)] = VDD
+    vectors["v(xdut.xcore.sel_cell0)"][(time > 12e-6) & (time < 15e-6)] = VDD
+    vectors["v(xdut.xcore.sel_cell2)"][(time > DONE_AT + 4e-6) & (time < DONE_AT + 6e-6)] = VDD
     result = measure_scan(vectors, MIXED, 1, VDD)
     assert result["peak_selected_v"] == pytest.approx(0.05)
     assert result["peak_unselected_v"] == pytest.approx(0.0)
@@ -164,12 +164,12 @@ def test_selections_outside_the_scan_are_left_out():
 
 def test_never_selected_cell_fails():
     vectors = scan(MIXED_REGISTERS)
-    vectors["v(xdut.sel_cell3)"][:] = 0.0
+    vectors["v(xdut.xcore.sel_cell3)"][:] = 0.0
     with pytest.raises(MeasurementError, match="cell 3 is never selected"):
         measure_scan(vectors, MIXED, 1, VDD)
 
 
-@pytest.mark.parametrize("name", ["v(xdut.sel_cell2)", "v(raddr1)", "v(bl3)", "v(code5)", "i(vrf_copy)"])
+@pytest.mark.parametrize("name", ["v(xdut.xcore.sel_cell2)", "v(raddr1)", "v(bl3)", "v(code5)", "i(vrf_copy)"])
 def test_missing_vector_fails(name):
     vectors = scan(MIXED_REGISTERS)
     del vectors[name]

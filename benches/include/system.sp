@@ -45,7 +45,7 @@ ncell3 bl3 0 memristor rread={rcell3}
 * The kit's res_xhigh_po turns its body resistance negative at large voltages, and with every
 * switch open at zero supply the operating point found Rref's top at -1.66 V (ss). Its only real
 * solution is VSS, through Rref itself.
-.nodeset v(xdut.rf)=0
+.nodeset v(xdut.xcore.rf)=0
 
 xdut vdd 0 blf0 bls0 blf1 bls1 blf2 bls2 blf3 bls3 vread ibias clk rst_n pd start range_b scan
 + cell0 cell1 raddr0 raddr1 code0 code1 code2 code3 code4 code5 code6 code7 done over err daesense
