@@ -68,6 +68,7 @@ place daesense_reference 37.5 70.0
 place daesense_ota 41.0 32.0
 place daesense_integrator 286.48 75.9
 place daesense_comparator 253.2 2.0
+place daesense_bias 100.0 3.0
 
 # bitline pins at the south edge
 foreach index {0 1 2 3} {
@@ -186,6 +187,64 @@ rect metal1 $comparator_vss [expr {$cy - 0.2}] $cx [expr {$cy + 0.2}]
 stack metal1 metal3 $comparator_vss $cy
 strap metal3 0.6 $comparator_vss $cy $comparator_vss $vss_y
 
+# Bias outputs leave the east edge on metal3 and turn onto their own risers east of the cell:
+# the comparator's lines and the dump and VP up the gap west of INT, ib_ota and ib_mirror back
+# west above the cell. The two westbound lines cross each other's riser, so ib_mirror runs on
+# metal4.
+set bias_east [expr {[ax daesense_bias vt] + 0.2}]
+set bias_vss_riser [expr {$bias_east + 1.2}]
+lassign [at daesense_bias vt] bx by
+strap metal3 0.3 $bx $by 194.0 $by
+stack metal2 metal3 194.0 $by
+lassign [at daesense_comparator inn] cx cy
+set vt_riser [expr {$cx - 0.7}]
+strap metal2 0.2 194.0 $by $vt_riser $by $vt_riser $cy $cx $cy
+
+lassign [at daesense_bias ib_comp] bx by
+strap metal3 0.3 $bx $by 195.0 $by
+stack metal2 metal3 195.0 $by
+lassign [at daesense_comparator ib] cx cy
+set ib_comp_riser [expr {$vt_riser - 3.5}]
+set ib_comp_top [expr {$cy + 1.9}]
+strap metal2 0.2 195.0 $by $ib_comp_riser $by $ib_comp_riser $ib_comp_top $cx $ib_comp_top $cx $cy
+via metal1 metal2 $cx $cy
+
+set vp_riser 207.5
+lassign [at daesense_bias vp] bx by
+strap metal3 0.3 $bx $by 196.0 $by
+stack metal2 metal3 196.0 $by
+lassign [at daesense_integrator vp] ix iy
+strap metal2 0.2 196.0 $by $vp_riser $by $vp_riser $iy $ix $iy
+via metal1 metal2 $ix $iy
+
+set ib_ota_y 20.5
+set ib_ota_riser 198.0
+lassign [at daesense_bias ib_ota] bx by
+strap metal3 0.3 $bx $by $ib_ota_riser $by $ib_ota_riser $ib_ota_y
+lassign [at daesense_ota ib] ox oy
+set ota_ib_drop [expr {[lindex $::origin(daesense_ota) 0] - 20.9}]
+strap metal3 0.3 $ib_ota_riser $ib_ota_y $ota_ib_drop $ib_ota_y
+stack metal3 metal4 $ota_ib_drop $ib_ota_y
+strap metal4 0.3 $ota_ib_drop $ib_ota_y $ota_ib_drop $oy
+stack metal1 metal4 $ota_ib_drop $oy
+rect metal1 $ota_ib_drop [expr {$oy - 0.11}] $ox [expr {$oy + 0.11}]
+
+# bias supplies: vss up a riser to the trunk, vdd from the gap west of the mirror
+lassign [at daesense_bias vss] bx by
+set bias_vss_y $by
+rect metal1 [expr {$bias_east - 0.5}] [expr {$by - 0.3}] [expr {$bias_vss_riser + 0.3}] [expr {$by + 0.3}]
+via metal1 metal2 $bias_vss_riser $by
+strap metal2 0.4 $bias_vss_riser $by $bias_vss_riser $vss_y
+stack metal2 metal3 $bias_vss_riser $vss_y
+
+# IBIAS from its south pin
+lassign [at daesense_bias ibias] bx by
+set ibias_x [expr {$bx - 3.2}]
+strap metal3 0.3 $bx $by $ibias_x $by
+stack metal2 metal3 $ibias_x $by
+strap metal2 0.3 $ibias_x $by $ibias_x $south
+macro_pin ibias metal2 $ibias_x [expr {$south + 0.25}]
+
 # development ports for nets not yet routed
 proc dev_pin {net cell name} {
     lassign [dict get $::pins $cell $name] layer
@@ -196,15 +255,16 @@ dev_pin d daesense_clamp d
 dev_pin sel_ref daesense_clamp sel_ref
 dev_pin gate_low daesense_clamp gate_low
 dev_pin x_low daesense_clamp x_low
-dev_pin ib_ota daesense_ota ib
 foreach index {0 1 2 3} {
     dev_pin sel_cell$index daesense_column sel_cell$index
     dev_pin bl_low$index daesense_column bl_low$index
 }
 dev_pin int daesense_integrator int
-dev_pin vp daesense_integrator vp
 dev_pin pre daesense_integrator pre
 dev_pin int_low daesense_integrator int_low
-foreach {net name} {vt inn cmp out ib_comp ib pd pd pd_b pd_b} {
+foreach {net name} {cmp out pd pd pd_b pd_b} {
     dev_pin $net daesense_comparator $name
+}
+foreach name {ib_mirror dump pd pd_b vdd} {
+    dev_pin $name daesense_bias $name
 }
