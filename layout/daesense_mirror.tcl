@@ -238,25 +238,54 @@ vline metal3 -56.0 -7.5 -17.0 0.5
 via metal2 metal3 -56.0 -17.0
 
 
-# NMOS reversing mirror: 13 rows, each a series stack of four 2/17 fingers in its own ring.
-# The three inner stripes of a row are left unconnected, which makes the fingers the series
-# stack of the schematic. Neighbouring rings share their strips, so every finger is within
-# 2 um of a tap. Row 0 is XNOUT, row 1 XNIN1, the other rows from -5 to 5 the range B inputs,
-# rows -6 and 6 dummies.
+# NMOS reversing mirror: 13 rows of series stacks of four L=17 fingers, each row in its own
+# ring. The three inner stripes of a row are left unconnected, which makes the fingers the
+# series stack of the schematic. Neighbouring rings share their strips, so every finger is
+# within 2 um of a tap. Rows 0 and 1 hold the range A pair as two lanes of W=1 each, crossed
+# so that XNOUT and XNIN1 share one centroid: row 0 has XNOUTP below XNIN1P, row 1 has XNIN1Q
+# below XNOUTQ. Rows -5 to -1 and 2 to 5 are the range B inputs, rows -6 and 6 dummies.
 set stack_x 20.0
-set stack_y -52.5
-set pitch 3.57
+set stack_y -63.0
 set cascode_x -20.5
 set ng_x -17.5
 set ngb_x -16.4
 proc mirror_nstripe {k} { return [expr {$::stack_x - 34.58 + 17.29 * $k}] }
-proc mirror_row {r} { return [expr {$::stack_y + $::pitch * $r}] }
+
+# Ring half heights: 1.785 for a W=2 row, 2.02 for a row of two W=1 lanes
+set half [dict create]
+for {set r -6} {$r <= 6} {incr r} {
+    dict set half $r [expr {$r == 0 || $r == 1 ? 2.02 : 1.785}]
+}
+set row_y [dict create 0 $stack_y]
+for {set r 1} {$r <= 6} {incr r} {
+    dict set row_y $r [expr {[dict get $row_y [expr {$r - 1}]] + [dict get $half [expr {$r - 1}]] + [dict get $half $r]}]
+}
+for {set r -1} {$r >= -6} {incr r -1} {
+    dict set row_y $r [expr {[dict get $row_y [expr {$r + 1}]] - [dict get $half [expr {$r + 1}]] - [dict get $half $r]}]
+}
+proc mirror_row {r} { return [dict get $::row_y $r] }
+
+# lane centres and gate contact rows of a split row, from its origin
+set lane_up 0.735
+set lane_down -1.045
+set gate_up 1.51
+set gate_down -0.27
 
 for {set r -6} {$r <= 6} {incr r} {
-    mirror_place sky130_fd_pr__nfet_01v8 $stack_x [mirror_row $r] w 2 l 17 nf 4 m 1 guard 1 viagr 100
+    if {$r == 0 || $r == 1} {
+        mirror_place sky130_fd_pr__nfet_01v8 $stack_x [mirror_row $r] w 1 l 17 nf 4 m 2 guard 1 viagr 100 \
+            topc 1 botc 0
+    } else {
+        mirror_place sky130_fd_pr__nfet_01v8 $stack_x [mirror_row $r] w 2 l 17 nf 4 m 1 guard 1 viagr 100
+    }
 }
 for {set r -5} {$r <= 5} {incr r} {
-    mirror_place sky130_fd_pr__nfet_01v8 $cascode_x [mirror_row $r] w 2 l 1 nf 2 m 1 guard 1 viagl 100
+    if {$r == 0 || $r == 1} {
+        mirror_place sky130_fd_pr__nfet_01v8 $cascode_x [mirror_row $r] w 1 l 1 nf 2 m 2 guard 1 viagl 100 \
+            topc 1 botc 0
+    } else {
+        mirror_place sky130_fd_pr__nfet_01v8 $cascode_x [mirror_row $r] w 2 l 1 nf 2 m 1 guard 1 viagl 100
+    }
 }
 set stack_top [expr {[mirror_row 6] + 1.87}]
 set stack_bottom [expr {[mirror_row -6] - 1.87}]
@@ -271,31 +300,55 @@ foreach r {-6 6} {
         [expr {$stack_x + 35.265}] [expr {[mirror_row $r] + 1.39}]
 }
 
+# Cascode of one unit or lane: a and c are the source, b the drain. The drain goes to nin on
+# the metal3 bus above the cascodes, or to nout on metal2.
+proc mirror_cascode_lane {y drain {offset 0.5}} {
+    set a [expr {$::cascode_x - 1.29}]
+    set c [expr {$::cascode_x + 1.29}]
+    via metal1 metal2 $a [expr {$y + $offset}]
+    via metal1 metal2 $c [expr {$y + $offset}]
+    hline metal2 $a $c [expr {$y + $offset}] [expr {$offset < 0.5 ? 0.26 : 0.3}]
+    if {$drain eq "nin"} {
+        via metal1 metal3 $::cascode_x [expr {$y - $offset}]
+    } else {
+        via metal1 metal2 $::cascode_x [expr {$y - $offset}]
+        hline metal2 $::cascode_x -24.0 [expr {$y - $offset}] 0.3
+        via metal2 metal3 -24.0 [expr {$y - $offset}]
+    }
+}
+
+# stack drain to its cascode, source to the ring
+proc mirror_stack_lane {y} {
+    hline metal1 [mirror_nstripe 4] [expr {$::stack_x + 35.15}] $y 0.3
+    hline metal1 [expr {$::cascode_x + 1.29}] [mirror_nstripe 0] $y 0.3
+}
+
+# gate strap over the four fingers, to its bus
+proc mirror_gate_strap {bus bottom top} {
+    rect metal1 [expr {$bus - 0.2}] $bottom [expr {[mirror_nstripe 4] - 0.165}] $top
+    via metal1 metal2 $bus [expr {($bottom + $top) / 2.0}]
+}
+
 for {set r -5} {$r <= 5} {incr r} {
     set y [mirror_row $r]
-    set a [expr {$cascode_x - 1.29}]
-    set c [expr {$cascode_x + 1.29}]
-
-    # stack: gates strapped over the four fingers, source to the ring, drain to the cascode
-    set bus [expr {$r == 0 || $r == 1 ? $ng_x : $ngb_x}]
-    rect metal1 [expr {$bus - 0.2}] [expr {$y + 1.16}] [expr {[mirror_nstripe 4] - 0.165}] [expr {$y + 1.39}]
-    via metal1 metal2 $bus [expr {$y + 1.275}]
-    hline metal1 [mirror_nstripe 4] [expr {$stack_x + 35.15}] $y 0.3
-    hline metal1 $c [mirror_nstripe 0] $y 0.3
-
-    # cascode: a and c are the source, b the drain
-    via metal1 metal2 $a [expr {$y + 0.5}]
-    via metal1 metal2 $c [expr {$y + 0.5}]
-    hline metal2 $a $c [expr {$y + 0.5}] 0.3
-    if {$r == 0} {
-        via metal1 metal2 $cascode_x [expr {$y - 0.5}]
+    if {$r == 0 || $r == 1} {
+        foreach lane [list $lane_up $lane_down] {
+            mirror_stack_lane [expr {$y + $lane}]
+        }
+        mirror_gate_strap $ng_x [expr {$y + $gate_up - 0.115}] [expr {$y + $gate_up + 0.115}]
+        mirror_gate_strap $ng_x [expr {$y + $gate_down - 0.115}] [expr {$y + $gate_down + 0.115}]
+        set drains [expr {$r == 0 ? {nout nin} : {nin nout}}]
+        mirror_cascode_lane [expr {$y + $lane_down}] [lindex $drains 0] 0.26
+        mirror_cascode_lane [expr {$y + $lane_up}] [lindex $drains 1] 0.26
     } else {
-        via metal1 metal3 $cascode_x [expr {$y - 0.5}]
+        mirror_stack_lane $y
+        mirror_gate_strap $ngb_x [expr {$y + 1.16}] [expr {$y + 1.39}]
+        mirror_cascode_lane $y nin
     }
 }
 
 # ng and ngb buses beside the stack, ng over its own two rows only
-vline metal2 $ng_x [expr {[mirror_row 0] + 1.0}] [expr {[mirror_row 1] + 1.6}] 0.4
+vline metal2 $ng_x [expr {[mirror_row 0] + $gate_down}] [expr {[mirror_row 1] + $gate_up}] 0.4
 vline metal2 $ngb_x [expr {[mirror_row -5] + 1.0}] [expr {[mirror_row 5] + 1.6}] 0.4
 
 # NMOS cascode gates: one vertical line on each finger through every row
@@ -309,10 +362,8 @@ via metal1 metal2 [expr {$cascode_x - 0.645}] $vcn_y
 # nin from every input cascode, up to its track
 vline metal3 $cascode_x [expr {[mirror_row -5] - 0.75}] [dict get $track nin] 0.5
 
-# nout from the output cascode, left and up to its track
-hline metal2 $cascode_x -24.0 [expr {$stack_y - 0.5}] 0.4
-via metal2 metal3 -24.0 [expr {$stack_y - 0.5}]
-vline metal3 -24.0 [expr {$stack_y - 0.5}] [dict get $track nout] 0.5
+# nout from the two output lanes, up to its track
+vline metal3 -24.0 [expr {[mirror_row 0] + $lane_down - 0.26}] [dict get $track nout] 0.5
 
 # vss: cascode rings to stack rings under the array
 set vss_y [expr {$stack_bottom - 1.0}]
@@ -333,33 +384,29 @@ vline metal2 -45.29 -27.8 -29.5 0.26
 vline metal2 [expr {$cascode_x - 0.645}] -27.8 $vcn_y 0.4
 hline metal1 -24.71 -24.14 -29.5 0.23
 mirror_svia -24.71 -29.5
-vline metal2 -24.71 -29.5 -33.5 0.26
-hline metal2 -24.71 -22.36 -33.5 0.4
-via metal1 metal2 -22.36 -33.5
+set bias_tap [expr {$cascode_top - 0.5}]
+vline metal2 -24.71 -29.5 $bias_tap 0.26
+hline metal2 -24.71 -22.36 $bias_tap 0.4
+via metal1 metal2 -22.36 $bias_tap
 
 
-# Hold capacitor and the diode and ngb switches, left of the cascodes. ng leaves its bus
-# between rows 0 and 1 and reaches the capacitor on metal2 and metal4. The diode switch
-# controls end at their gate contacts and rb and rb_b leave to the right, so that no control
-# runs beside ng.
-set ng_y [expr {$stack_y + $pitch / 2.0}]
+# Hold capacitor and the diode and ngb switches, left of the cascodes. The capacitor's top
+# plate is vss and joins the shield, and ng reaches its bottom plate on metal3, so that no
+# metal4 leaves the plate. ng leaves its bus on the strip between rows 0 and 1. The diode
+# switch controls end at their gate contacts and rb and rb_b leave to the left, so that no
+# control runs beside ng.
+set ng_y [expr {[mirror_row 0] + [dict get $half 0]}]
 set cap_x -31.5
 set cap_y [expr {$stack_y + 8.0}]
-mirror_place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 10 l 10
+mirror_place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 10 l 10 bconnect 0
 hline metal2 $ng_x [expr {$cap_x - 1.0}] $ng_y 0.4
-vline metal2 [expr {$cap_x - 1.0}] $ng_y [expr {$stack_y + 1.0}] 0.4
+via metal2 metal3 [expr {$cap_x - 1.0}] $ng_y
+vline metal3 [expr {$cap_x - 1.0}] $ng_y [expr {$cap_y - 4.5}] 0.5
 
-# The via to metal4 stays 1.3 um clear of the capacitor, so it sits below the ng wire.
-mirror_stack metal2 metal4 [expr {$cap_x - 1.0}] [expr {$stack_y + 1.0}] 0.5
-vline metal4 [expr {$cap_x - 1.0}] [expr {$stack_y + 1.0}] [expr {$cap_y - 4.5}] 0.5
-
-# bottom plate to the cascode rings
-hline metal4 [expr {$cap_x + 5.5}] -22.36 [expr {$cap_y - 2.0}] 0.5
-mirror_stack metal1 metal4 -22.36 [expr {$cap_y - 2.0}] 0.5
-
-# nin | ng | ngb: PMOS above (rev_hold, rb_b), NMOS below (rev_hold_b, rb)
+# nin | ng | ngb: PMOS above (rev_hold, rb_b), NMOS below (rev_hold_b, rb), the NMOS on the
+# ring strip between rows -1 and -2
 set switch_x -30.0
-set nswitch_y [expr {$stack_y - 1.5 * $pitch}]
+set nswitch_y [expr {[mirror_row -1] - [dict get $half -1]}]
 set pswitch_y [expr {$nswitch_y + 3.2}]
 mirror_place sky130_fd_pr__pfet_01v8 $switch_x $pswitch_y w 0.42 l 0.15 nf 2 guard 1 viagl 100
 mirror_place sky130_fd_pr__nfet_01v8 $switch_x $nswitch_y w 0.42 l 0.15 nf 2 guard 0
@@ -391,27 +438,76 @@ vline metal3 -56.0 -17.0 $pswitch_y 0.5
 hline metal3 -56.0 [expr {$switch_x - 1.05}] $pswitch_y 0.5
 via metal1 metal3 [expr {$switch_x - 1.05}] $pswitch_y
 
-# rb_b: PMOS gate, pull-down gate, range B switch PMOS gate (on metal5)
-set rb_b_y [expr {$pswitch_y + 0.53}]
-hline metal1 [expr {$switch_x + 0.24}] [expr {$switch_x + 3.0}] $rb_b_y 0.23
-vline metal1 [expr {$switch_x + 3.0}] $rb_b_y [expr {$nswitch_y + 0.5}] 0.3
-via metal1 metal3 [expr {$switch_x + 3.0}] $rb_b_y
-mirror_stack metal3 metal5 [expr {$switch_x + 3.0}] $rb_b_y 1.8
-hline metal5 [expr {$switch_x + 3.0}] 4.5 $rb_b_y 1.6
-vline metal5 4.5 $rb_b_y [expr {$prow + 1.32}] 1.6
-hline metal1 3.0 4.5 [expr {$prow + 1.32}] 0.23
-via metal1 metal3 4.5 [expr {$prow + 1.32}]
-mirror_stack metal3 metal5 4.5 [expr {$prow + 1.32}] 1.8
 
-# rb: NMOS gate and range B switch NMOS gate (on metal4)
+# Metal5 shield over the hold capacitor, the ng bus and the stacks, tied to vss through the
+# capacitor's top plate and at both dummy rows
+set shield_left [expr {$cap_x - 6.5}]
+set shield_right [expr {$stack_x + 35.5}]
+rect metal5 $shield_left $stack_bottom $shield_right $stack_top
+foreach dx {-3.0 0.0} {
+    foreach dy {-2.0 1.0} {
+        set x [expr {$cap_x + $dx}]
+        set y [expr {$cap_y + $dy}]
+        rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    }
+}
+foreach r {-6 6} {
+    mirror_stack metal1 metal5 [expr {$stack_x + 34.4}] [mirror_row $r] 1.8
+}
+
+
+# Controls leave the switches on metal2 drops to metal3 tracks, which run east to metal2
+# lines beside the array. rb and rb_b also leave the hold switches to the west and run round
+# the array under it, so that no control crosses a row of the stacks.
+set east_x 59.5
+set east_pitch 1.2
+set channel_y [expr {$nrow - 2.6}]
+proc mirror_east {index} { return [expr {$::east_x + $::east_pitch * $index}] }
+proc mirror_channel {index} { return [expr {$::channel_y - 0.8 * $index}] }
+
+# Metal2 from a via at (x, y) down to a metal3 track, east to a metal2 line at column
+proc mirror_control {x y track column} {
+    vline metal2 $x $y [mirror_channel $track] 0.28
+    via metal2 metal3 $x [mirror_channel $track]
+    hline metal3 $x [mirror_east $column] [mirror_channel $track] 0.4
+    via metal2 metal3 [mirror_east $column] [mirror_channel $track]
+}
+
+# rb: NMOS gate of the ngb switch, west on metal3, round the array, NMOS gate of the range B switch
 set rb_y [expr {$pswitch_y - 1.8}]
+set rb_south [expr {$stack_bottom - 2.0}]
 hline metal1 [expr {$switch_x + 0.24}] [expr {$switch_x + 2.0}] [expr {$nswitch_y + 0.485}] 0.23
 vline metal1 [expr {$switch_x + 2.0}] [expr {$nswitch_y + 0.485}] $rb_y 0.23
-mirror_stack metal1 metal4 [expr {$switch_x + 2.0}] $rb_y 0.5
-hline metal4 [expr {$switch_x + 2.0}] 3.0 $rb_y 0.5
-vline metal4 3.0 $rb_y [expr {$nrow - 1.5}] 0.5
+via metal1 metal3 [expr {$switch_x + 2.0}] $rb_y
+hline metal3 [expr {$switch_x + 2.0}] -33.5 $rb_y 0.4
+via metal2 metal3 -33.5 $rb_y
+vline metal2 -33.5 $rb_y $rb_south 0.4
+via metal2 metal3 -33.5 $rb_south
+hline metal3 -33.5 [mirror_east 0] $rb_south 0.4
+via metal2 metal3 [mirror_east 0] $rb_south
+vline metal2 [mirror_east 0] $rb_south [mirror_channel 0] 0.4
 vline metal1 3.0 [expr {$nrow - 0.8}] [expr {$nrow - 1.5}] 0.23
-mirror_stack metal1 metal4 3.0 [expr {$nrow - 1.5}] 0.5
+via metal1 metal2 3.0 [expr {$nrow - 1.5}]
+mirror_control 3.0 [expr {$nrow - 1.5}] 0 0
+
+# rb_b: PMOS gate of the ngb switch, gate of the pull-down, round the array, range B switch PMOS
+set rb_b_y [expr {$pswitch_y + 0.53}]
+set rb_b_west [expr {$pswitch_y + 0.9}]
+set rb_b_south [expr {$stack_bottom - 2.8}]
+hline metal1 [expr {$switch_x + 0.24}] [expr {$switch_x + 3.0}] $rb_b_y 0.23
+vline metal1 [expr {$switch_x + 3.0}] $rb_b_west [expr {$nswitch_y + 0.5}] 0.3
+rect metal1 [expr {$switch_x + 2.81}] [expr {$rb_b_y - 0.115}] [expr {$switch_x + 3.19}] $rb_b_west
+via metal1 metal3 [expr {$switch_x + 3.0}] $rb_b_west
+hline metal3 [expr {$switch_x + 3.0}] -34.5 $rb_b_west 0.4
+via metal2 metal3 -34.5 $rb_b_west
+vline metal2 -34.5 $rb_b_west $rb_b_south 0.4
+via metal2 metal3 -34.5 $rb_b_south
+hline metal3 -34.5 [mirror_east 1] $rb_b_south 0.4
+via metal2 metal3 [mirror_east 1] $rb_b_south
+vline metal2 [mirror_east 1] $rb_b_south [mirror_channel 1] 0.4
+hline metal1 3.0 5.0 [expr {$prow + 1.32}] 0.23
+via metal1 metal2 5.0 [expr {$prow + 1.32}]
+mirror_control 5.0 [expr {$prow + 1.32}] 1 1
 
 
 pin vdd metal1 -56.01 0 1

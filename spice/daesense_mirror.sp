@@ -96,12 +96,18 @@ XNSDUMP po po_dump dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 a
 XPSDUMP po po_dump_b dump vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS reversing units. Each is four W=2 L=17 devices in series (the models stop at L=20),
-* W/L = 2/68 and 136 um2, for gm/Id = 13 at 52 nA and 1.5% (3 sigma) in range A.
+* W/L = 2/68 and 136 um2, for gm/Id = 13 at 52 nA and 1.5% (3 sigma) in range A. The input
+* and output units of range A are each two parallel stacks of four W=1 L=17, the same W/L and
+* area, so that the pair can be drawn cross-coupled over two rows.
 * input unit, always on
-XNIN1A xin1 ng nin1a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN1B nin1a ng nin1b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN1C nin1b ng nin1c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN1D nin1c ng vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNIN1PA xin1p ng nin1pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN1PB nin1pa ng nin1pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN1PC nin1pb ng nin1pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN1PD nin1pc ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN1QA xin1q ng nin1qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN1QB nin1qa ng nin1qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN1QC nin1qb ng nin1qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN1QD nin1qc ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nine range B input units on the switched gate ngb
 XNIN2A xin2 ngb nin2a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -142,14 +148,20 @@ XNIN10C nin10b ngb nin10c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0
 XNIN10D nin10c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output unit
-XNOUTA xout ng nouta vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNOUTB nouta ng noutb vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNOUTC noutb ng noutc vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNOUTD noutc ng vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNOUTPA xoutp ng noutpa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUTPB noutpa ng noutpb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUTPC noutpb ng noutpc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUTPD noutpc ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUTQA xoutq ng noutqa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUTQB noutqa ng noutqb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUTQC noutqb ng noutqc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUTQD noutqc ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascodes, one a unit so that every unit drain sits at the same voltage in both ranges.
 * Without them the long units still change 1.8%/V with drain voltage.
-XNCIN1 nin vcn xin1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The split units have one half cascode on each stack.
+XNCIN1P nin vcn xin1p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN1Q nin vcn xin1q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XNCIN2 nin vcn xin2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNCIN3 nin vcn xin3 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNCIN4 nin vcn xin4 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -159,7 +171,8 @@ XNCIN7 nin vcn xin7 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=
 XNCIN8 nin vcn xin8 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNCIN9 nin vcn xin9 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNCIN10 nin vcn xin10 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCOUT nout vcn xout vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCOUTP nout vcn xoutp vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCOUTQ nout vcn xoutq vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * range B gate switch and range A pull-down, so range A settles on two units of gate
 XNGB ng rb ngb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -171,8 +184,9 @@ XNGBLOW ngb rb_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0
 XNDIODE nin rev_hold_b ng vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDIODE nin rev_hold ng vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold capacitor, 0.2 pF beside 1.5 pF of unit gate in range A
-XCHOLD ng vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* hold capacitor, 0.2 pF beside 1.5 pF of unit gate in range A. Its top plate is vss, so that it
+* shields the ng plate below it.
+XCHOLD vss ng sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * reversing output to INT or to the dump
 XNRINT nout rev_int int vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
