@@ -239,11 +239,12 @@ via metal2 metal3 -56.0 -17.0
 
 
 # NMOS reversing mirror: 13 rows of series stacks of four L=17 fingers, each row in its own
-# ring. The three inner stripes of a row are left unconnected, which makes the fingers the
+# ring. The three inner stripes of a lane are left unconnected, which makes the fingers the
 # series stack of the schematic. Neighbouring rings share their strips, so every finger is
-# within 2 um of a tap. Rows 0 and 1 hold the range A pair as two lanes of W=1 each, crossed
-# so that XNOUT and XNIN1 share one centroid: row 0 has XNOUTP below XNIN1P, row 1 has XNIN1Q
-# below XNOUTQ. Rows -5 to -1 and 2 to 5 are the range B inputs, rows -6 and 6 dummies.
+# within 2 um of a tap. Every unit row holds two W=1 lanes, one for each half of its unit.
+# Rows 0 and 1 hold the range A pair crossed, so that XNOUT and XNIN1 share one centroid:
+# row 0 has XNOUTP below XNIN1P, row 1 has XNIN1Q below XNOUTQ. Rows -5 to -1 and 2 to 5
+# are the range B inputs with both lanes of one unit, rows -6 and 6 W=2 dummies.
 set stack_x 20.0
 set stack_y -63.0
 set cascode_x -20.5
@@ -251,10 +252,10 @@ set ng_x -17.5
 set ngb_x -16.4
 proc mirror_nstripe {k} { return [expr {$::stack_x - 34.58 + 17.29 * $k}] }
 
-# Ring half heights: 1.785 for a W=2 row, 2.02 for a row of two W=1 lanes
+# Ring half heights: 2.02 for a row of two W=1 lanes, 1.785 for a W=2 dummy
 set half [dict create]
 for {set r -6} {$r <= 6} {incr r} {
-    dict set half $r [expr {$r == 0 || $r == 1 ? 2.02 : 1.785}]
+    dict set half $r [expr {abs($r) <= 5 ? 2.02 : 1.785}]
 }
 set row_y [dict create 0 $stack_y]
 for {set r 1} {$r <= 6} {incr r} {
@@ -272,7 +273,7 @@ set gate_up 1.51
 set gate_down -0.27
 
 for {set r -6} {$r <= 6} {incr r} {
-    if {$r == 0 || $r == 1} {
+    if {abs($r) <= 5} {
         mirror_place sky130_fd_pr__nfet_01v8 $stack_x [mirror_row $r] w 1 l 17 nf 4 m 2 guard 1 viagr 100 \
             topc 1 botc 0
     } else {
@@ -280,12 +281,8 @@ for {set r -6} {$r <= 6} {incr r} {
     }
 }
 for {set r -5} {$r <= 5} {incr r} {
-    if {$r == 0 || $r == 1} {
-        mirror_place sky130_fd_pr__nfet_01v8 $cascode_x [mirror_row $r] w 1 l 1 nf 2 m 2 guard 1 viagl 100 \
-            topc 1 botc 0
-    } else {
-        mirror_place sky130_fd_pr__nfet_01v8 $cascode_x [mirror_row $r] w 2 l 1 nf 2 m 1 guard 1 viagl 100
-    }
+    mirror_place sky130_fd_pr__nfet_01v8 $cascode_x [mirror_row $r] w 1 l 1 nf 2 m 2 guard 1 viagl 100 \
+        topc 1 botc 0
 }
 set stack_top [expr {[mirror_row 6] + 1.87}]
 set stack_bottom [expr {[mirror_row -6] - 1.87}]
@@ -300,9 +297,9 @@ foreach r {-6 6} {
         [expr {$stack_x + 35.265}] [expr {[mirror_row $r] + 1.39}]
 }
 
-# Cascode of one unit or lane: a and c are the source, b the drain. The drain goes to nin on
+# Cascode of one lane: a and c are the source, b the drain. The drain goes to nin on
 # the metal3 bus above the cascodes, or to nout on metal2.
-proc mirror_cascode_lane {y drain {offset 0.5}} {
+proc mirror_cascode_lane {y drain {offset 0.26}} {
     set a [expr {$::cascode_x - 1.29}]
     set c [expr {$::cascode_x + 1.29}]
     via metal1 metal2 $a [expr {$y + $offset}]
@@ -331,25 +328,21 @@ proc mirror_gate_strap {bus bottom top} {
 
 for {set r -5} {$r <= 5} {incr r} {
     set y [mirror_row $r]
-    if {$r == 0 || $r == 1} {
-        foreach lane [list $lane_up $lane_down] {
-            mirror_stack_lane [expr {$y + $lane}]
-        }
-        mirror_gate_strap $ng_x [expr {$y + $gate_up - 0.115}] [expr {$y + $gate_up + 0.115}]
-        mirror_gate_strap $ng_x [expr {$y + $gate_down - 0.115}] [expr {$y + $gate_down + 0.115}]
-        set drains [expr {$r == 0 ? {nout nin} : {nin nout}}]
-        mirror_cascode_lane [expr {$y + $lane_down}] [lindex $drains 0] 0.26
-        mirror_cascode_lane [expr {$y + $lane_up}] [lindex $drains 1] 0.26
-    } else {
-        mirror_stack_lane $y
-        mirror_gate_strap $ngb_x [expr {$y + 1.16}] [expr {$y + 1.39}]
-        mirror_cascode_lane $y nin
+    foreach lane [list $lane_up $lane_down] {
+        mirror_stack_lane [expr {$y + $lane}]
     }
+    set bus [expr {$r == 0 || $r == 1 ? $ng_x : $ngb_x}]
+    mirror_gate_strap $bus [expr {$y + $gate_up - 0.115}] [expr {$y + $gate_up + 0.115}]
+    mirror_gate_strap $bus [expr {$y + $gate_down - 0.115}] [expr {$y + $gate_down + 0.115}]
+    set drains [dict create 0 {nout nin} 1 {nin nout}]
+    set drains [expr {[dict exists $drains $r] ? [dict get $drains $r] : {nin nin}}]
+    mirror_cascode_lane [expr {$y + $lane_down}] [lindex $drains 0]
+    mirror_cascode_lane [expr {$y + $lane_up}] [lindex $drains 1]
 }
 
 # ng and ngb buses beside the stack, ng over its own two rows only
 vline metal2 $ng_x [expr {[mirror_row 0] + $gate_down}] [expr {[mirror_row 1] + $gate_up}] 0.4
-vline metal2 $ngb_x [expr {[mirror_row -5] + 1.0}] [expr {[mirror_row 5] + 1.6}] 0.4
+vline metal2 $ngb_x [expr {[mirror_row -5] + $gate_down}] [expr {[mirror_row 5] + $gate_up}] 0.4
 
 # NMOS cascode gates: one vertical line on each finger through every row
 set vcn_y -31.6
@@ -360,7 +353,7 @@ hline metal1 [expr {$cascode_x - 0.795}] [expr {$cascode_x + 0.795}] $vcn_y 0.3
 via metal1 metal2 [expr {$cascode_x - 0.645}] $vcn_y
 
 # nin from every input cascode, up to its track
-vline metal3 $cascode_x [expr {[mirror_row -5] - 0.75}] [dict get $track nin] 0.5
+vline metal3 $cascode_x [expr {[mirror_row -5] + $lane_down - 0.26}] [dict get $track nin] 0.5
 
 # nout from the two output lanes, up to its track
 vline metal3 -24.0 [expr {[mirror_row 0] + $lane_down - 0.26}] [dict get $track nout] 0.5
@@ -384,7 +377,7 @@ vline metal2 -45.29 -27.8 -29.5 0.26
 vline metal2 [expr {$cascode_x - 0.645}] -27.8 $vcn_y 0.4
 hline metal1 -24.71 -24.14 -29.5 0.23
 mirror_svia -24.71 -29.5
-set bias_tap [expr {$cascode_top - 0.5}]
+set bias_tap [expr {[mirror_row 5] + 1.9}]
 vline metal2 -24.71 -29.5 $bias_tap 0.26
 hline metal2 -24.71 -22.36 $bias_tap 0.4
 via metal1 metal2 -22.36 $bias_tap
@@ -510,21 +503,72 @@ via metal1 metal2 5.0 [expr {$prow + 1.32}]
 mirror_control 5.0 [expr {$prow + 1.32}] 1 1
 
 
-pin vdd metal1 -56.01 0 1
-pin vss metal1 [expr {$stack_x + 35.15}] $stack_y 2
-pin d metal1 0 10.25 3
-pin int metal3 -8.0 [dict get $track int] 4
-pin dump metal3 -9.0 [dict get $track dump] 5
-pin ib metal1 -47.0 -15.54 6
-pin rb metal1 3.0 [expr {$nrow - 0.775}] 7
-pin rb_b metal1 3.0 [expr {$prow + 1.32}] 8
-pin po_int metal1 -3.0 [expr {$nrow - 0.775}] 9
-pin po_int_b metal1 -3.0 [expr {$prow + 0.82}] 10
-pin po_nin metal1 -7.24 [expr {$nrow - 0.485}] 11
-pin po_nin_b metal1 -7.24 [expr {$prow - 0.53}] 12
-pin po_dump metal1 -6.76 [expr {$nrow + 0.485}] 13
-pin po_dump_b metal1 -6.76 [expr {$prow + 0.53}] 14
-pin rev_int metal2 -13.5 -22.0 15
-pin rev_int_b metal1 -12.0 -22.9 16
+# The other controls, each from its gate contact to its own track and line
+mirror_control -13.5 [expr {$nrow - 1.3}] 2 2
+
+hline metal1 -11.76 -10.0 -22.9 0.23
+via metal1 metal2 -10.0 -22.9
+mirror_control -10.0 -22.9 3 3
+
+hline metal1 -9.5 -6.76 [expr {$prow + 0.9}] 0.23
+via metal1 metal2 -9.5 [expr {$prow + 0.9}]
+mirror_control -9.5 [expr {$prow + 0.9}] 4 4
+
+hline metal1 -9.0 -7.24 [expr {$prow - 0.9}] 0.23
+via metal1 metal2 -9.0 [expr {$prow - 0.9}]
+mirror_control -9.0 [expr {$prow - 0.9}] 5 5
+
+hline metal1 -8.5 -6.76 [expr {$nrow + 0.9}] 0.23
+via metal1 metal2 -8.5 [expr {$nrow + 0.9}]
+mirror_control -8.5 [expr {$nrow + 0.9}] 6 6
+
+rect metal1 -7.385 [expr {$nrow - 1.3}] -7.095 [expr {$nrow - 1.0}]
+via metal1 metal2 -7.24 [expr {$nrow - 1.3}]
+mirror_control -7.24 [expr {$nrow - 1.3}] 7 7
+
+via metal1 metal2 -3.0 [expr {$nrow - 1.3}]
+mirror_control -3.0 [expr {$nrow - 1.3}] 8 8
+
+hline metal1 -3.0 -1.5 [expr {$prow + 1.2}] 0.23
+via metal1 metal2 -1.5 [expr {$prow + 1.2}]
+mirror_control -1.5 [expr {$prow + 1.2}] 9 9
+
+# Control lines up the east side to the north edge, 0.4 um wide for the pins
+set north_y 10.8
+for {set column 0} {$column <= 9} {incr column} {
+    vline metal2 [mirror_east $column] [mirror_channel $column] $north_y 0.4
+}
+set east_edge [expr {[mirror_east 9] + 1.0}]
+set west_edge -59.25
+
+
+# Supplies and signals out to the edges
+rect metal3 $west_edge 10.0 -57.6 10.5
+rect metal2 $west_edge 6.1 -56.125 6.9
+via metal1 metal3 -47.2 -15.54
+hline metal3 -47.2 -55.2 -15.54 0.4
+via metal2 metal3 -55.2 -15.54
+hline metal2 -55.2 -56.8 -15.54 0.4
+via metal2 metal3 -56.8 -15.54
+rect metal3 $west_edge -15.74 -56.8 -15.34
+hline metal3 -3.0 $east_edge [dict get $track int] 0.4
+hline metal3 -6.3 $east_edge [dict get $track dump] 0.4
+rect metal1 [expr {$stack_x + 35.265}] [expr {$vss_y - 0.25}] [expr {$east_edge + 0.2}] [expr {$vss_y + 0.25}]
+
+
+set edge_pin [expr {$west_edge + 0.2}]
+set east_pin $east_edge
+pin vdd metal2 $edge_pin 6.5 1
+pin vss metal1 $east_pin $vss_y 2
+pin d metal3 $edge_pin 10.25 3
+pin int metal3 $east_pin [dict get $track int] 4
+pin dump metal3 $east_pin [dict get $track dump] 5
+pin ib metal3 $edge_pin -15.54 6
+set column 0
+foreach name {rb rb_b rev_int rev_int_b po_dump_b po_nin_b po_dump po_nin po_int po_int_b} \
+        index {7 8 15 16 14 12 13 11 9 10} {
+    pin $name metal2 [mirror_east $column] $north_y $index
+    incr column
+}
 pin rev_hold metal1 [expr {$switch_x - 0.6}] [expr {$pswitch_y - 0.53}] 17
 pin rev_hold_b metal1 [expr {$switch_x - 0.24}] [expr {$nswitch_y - 0.485}] 18

@@ -95,10 +95,11 @@ XPSNIN po po_nin_b nin vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as
 XNSDUMP po po_dump dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPSDUMP po po_dump_b dump vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* NMOS reversing units. Each is four W=2 L=17 devices in series (the models stop at L=20),
-* W/L = 2/68 and 136 um2, for gm/Id = 13 at 52 nA and 1.5% (3 sigma) in range A. The input
-* and output units of range A are each two parallel stacks of four W=1 L=17, the same W/L and
-* area, so that the pair can be drawn cross-coupled over two rows.
+* NMOS reversing units, W/L = 2/68 and 136 um2 each, for gm/Id = 13 at 52 nA and 1.5% (3 sigma)
+* in range A. Every unit is two parallel stacks of four W=1 L=17 (the models stop at L=20), so
+* that the range A pair can be drawn cross-coupled over two rows. All units are split alike,
+* because the kit's W=1 and W=2 bins differ: a split pair beside W=2 range B units put the range
+* B gain 14.7% off at tt.
 * input unit, always on
 XNIN1PA xin1p ng nin1pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNIN1PB nin1pa ng nin1pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -110,42 +111,78 @@ XNIN1QC nin1qb ng nin1qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.
 XNIN1QD nin1qc ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nine range B input units on the switched gate ngb
-XNIN2A xin2 ngb nin2a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN2B nin2a ngb nin2b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN2C nin2b ngb nin2c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN2D nin2c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN3A xin3 ngb nin3a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN3B nin3a ngb nin3b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN3C nin3b ngb nin3c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN3D nin3c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN4A xin4 ngb nin4a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN4B nin4a ngb nin4b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN4C nin4b ngb nin4c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN4D nin4c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN5A xin5 ngb nin5a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN5B nin5a ngb nin5b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN5C nin5b ngb nin5c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN5D nin5c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN6A xin6 ngb nin6a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN6B nin6a ngb nin6b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN6C nin6b ngb nin6c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN6D nin6c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN7A xin7 ngb nin7a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN7B nin7a ngb nin7b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN7C nin7b ngb nin7c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN7D nin7c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN8A xin8 ngb nin8a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN8B nin8a ngb nin8b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN8C nin8b ngb nin8c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN8D nin8c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN9A xin9 ngb nin9a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN9B nin9a ngb nin9b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN9C nin9b ngb nin9c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN9D nin9c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN10A xin10 ngb nin10a vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN10B nin10a ngb nin10b vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN10C nin10b ngb nin10c vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIN10D nin10c ngb vss vss sky130_fd_pr__nfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNIN2PA xin2p ngb nin2pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN2PB nin2pa ngb nin2pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN2PC nin2pb ngb nin2pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN2PD nin2pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN2QA xin2q ngb nin2qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN2QB nin2qa ngb nin2qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN2QC nin2qb ngb nin2qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN2QD nin2qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3PA xin3p ngb nin3pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3PB nin3pa ngb nin3pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3PC nin3pb ngb nin3pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3PD nin3pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3QA xin3q ngb nin3qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3QB nin3qa ngb nin3qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3QC nin3qb ngb nin3qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN3QD nin3qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4PA xin4p ngb nin4pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4PB nin4pa ngb nin4pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4PC nin4pb ngb nin4pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4PD nin4pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4QA xin4q ngb nin4qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4QB nin4qa ngb nin4qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4QC nin4qb ngb nin4qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN4QD nin4qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5PA xin5p ngb nin5pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5PB nin5pa ngb nin5pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5PC nin5pb ngb nin5pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5PD nin5pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5QA xin5q ngb nin5qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5QB nin5qa ngb nin5qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5QC nin5qb ngb nin5qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN5QD nin5qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6PA xin6p ngb nin6pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6PB nin6pa ngb nin6pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6PC nin6pb ngb nin6pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6PD nin6pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6QA xin6q ngb nin6qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6QB nin6qa ngb nin6qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6QC nin6qb ngb nin6qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN6QD nin6qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7PA xin7p ngb nin7pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7PB nin7pa ngb nin7pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7PC nin7pb ngb nin7pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7PD nin7pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7QA xin7q ngb nin7qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7QB nin7qa ngb nin7qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7QC nin7qb ngb nin7qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN7QD nin7qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8PA xin8p ngb nin8pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8PB nin8pa ngb nin8pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8PC nin8pb ngb nin8pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8PD nin8pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8QA xin8q ngb nin8qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8QB nin8qa ngb nin8qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8QC nin8qb ngb nin8qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN8QD nin8qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9PA xin9p ngb nin9pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9PB nin9pa ngb nin9pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9PC nin9pb ngb nin9pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9PD nin9pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9QA xin9q ngb nin9qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9QB nin9qa ngb nin9qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9QC nin9qb ngb nin9qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN9QD nin9qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10PA xin10p ngb nin10pa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10PB nin10pa ngb nin10pb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10PC nin10pb ngb nin10pc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10PD nin10pc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10QA xin10q ngb nin10qa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10QB nin10qa ngb nin10qb vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10QC nin10qb ngb nin10qc vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN10QD nin10qc ngb vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output unit
 XNOUTPA xoutp ng noutpa vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -159,18 +196,27 @@ XNOUTQD noutqc ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=17 nf=1 ad=0.29 as=0.29 
 
 * NMOS cascodes, one a unit so that every unit drain sits at the same voltage in both ranges.
 * Without them the long units still change 1.8%/V with drain voltage.
-* The split units have one half cascode on each stack.
+* one half cascode on each stack
 XNCIN1P nin vcn xin1p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XNCIN1Q nin vcn xin1q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XNCIN2 nin vcn xin2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN3 nin vcn xin3 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN4 nin vcn xin4 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN5 nin vcn xin5 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN6 nin vcn xin6 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN7 nin vcn xin7 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN8 nin vcn xin8 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN9 nin vcn xin9 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNCIN10 nin vcn xin10 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCIN2P nin vcn xin2p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN2Q nin vcn xin2q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN3P nin vcn xin3p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN3Q nin vcn xin3q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN4P nin vcn xin4p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN4Q nin vcn xin4q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN5P nin vcn xin5p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN5Q nin vcn xin5q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN6P nin vcn xin6p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN6Q nin vcn xin6q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN7P nin vcn xin7p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN7Q nin vcn xin7q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN8P nin vcn xin8p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN8Q nin vcn xin8q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN9P nin vcn xin9p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN9Q nin vcn xin9q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN10P nin vcn xin10p vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNCIN10Q nin vcn xin10q vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XNCOUTP nout vcn xoutp vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XNCOUTQ nout vcn xoutq vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
