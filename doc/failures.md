@@ -336,3 +336,19 @@ rail behind the 8 um header and the 1.8 pF decoupling, and pulls the rail down b
 each edge (1.52 V at tt in the routed read). It did not disturb the count once the edges were
 resolved. A tree of clkbuf_2 also passed the flow (setup 3.60 ns, hold 0.26 ns, no violation)
 and is the fix on hand.
+
+**Split units in another model bin.** The first cut split only the range A pair of the reversing
+mirror into two W=1 stacks and kept the nine range B units at W=2. The kit bins its nfet by
+width, and the W=1 and W=2 bins do not carry the same current per square at this bias, so the
+range B gain came out 14.7% off at tt (gain_ratio on the extracted mirror, from 0.07% before the
+split) while range A stayed at 0.06%. Every unit is now two W=1 stacks with a half cascode
+each, so that all units share one bin.
+
+**Notch beside a via pad.** A via pad on the rb_b line, wider than the line, left a 0.065 um
+metal1 notch against the gate contact strap below it (met1.2). A metal1 fill between the pad and
+the strap closes it.
+
+**A lane below the nin bus.** With every unit row in two lanes, the lowest input lane's drain
+via sat 0.3 um below the end of the nin bus on metal3, so LVS found that drain on a net of its
+own. The bus now starts at that via. The same pass moved the ib via off a cascode gate contact
+(met1.2) and the ib dip under the vdd line 0.35 um clear of it (met3.2).
