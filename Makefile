@@ -46,7 +46,7 @@ signoff: build
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-DRAWN := ota clamp column mirror integrator comparator reference
+DRAWN := ota clamp column mirror integrator comparator reference drivers
 LAYOUT := $(DRAWN:%=build/layout/daesense_%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/daesense_%.spice)
 

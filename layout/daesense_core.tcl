@@ -86,7 +86,7 @@ proc begin_cell {name} {
 
 # Blocks and output folder can be narrowed while drawing one block:
 # DAESENSE_BLOCKS="mirror" DAESENSE_LAYOUT=build/draw_mirror magic ... layout/daesense_core.tcl
-set blocks {ota clamp column mirror integrator comparator reference}
+set blocks {ota clamp column mirror integrator comparator reference drivers}
 if {[info exists env(DAESENSE_BLOCKS)]} {
     set blocks $env(DAESENSE_BLOCKS)
 }

@@ -3,6 +3,9 @@
 
 from pathlib import Path
 
+# layout/daesense_drivers.tcl draws the strip from copies of these lists. A change here must be
+# made there too.
+
 # controls forced low in power-down: NAND with pd_b, then an inverter
 SELECTS = [f"sel_cell{index}" for index in range(4)]
 FORCED_LOW = SELECTS + ["sel_ref", "po_int", "po_dump", "rev_int", "rev_hold", "pre", "rb"]
