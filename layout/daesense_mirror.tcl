@@ -385,9 +385,8 @@ via metal1 metal2 -22.36 $bias_tap
 
 # Hold capacitor and the diode and ngb switches, left of the cascodes. The capacitor's top
 # plate is vss and joins the shield, and ng reaches its bottom plate on metal3, so that no
-# metal4 leaves the plate. ng leaves its bus on the strip between rows 0 and 1. The diode
-# switch controls end at their gate contacts and rb and rb_b leave to the left, so that no
-# control runs beside ng.
+# metal4 leaves the plate. ng leaves its bus on the strip between rows 0 and 1. The hold
+# switch controls leave to the left below the capacitor, so that no control runs beside ng.
 set ng_y [expr {[mirror_row 0] + [dict get $half 0]}]
 set cap_x -31.5
 set cap_y [expr {$stack_y + 8.0}]
@@ -401,7 +400,7 @@ vline metal3 [expr {$cap_x - 1.0}] $ng_y [expr {$cap_y - 4.5}] 0.5
 set switch_x -30.0
 set nswitch_y [expr {[mirror_row -1] - [dict get $half -1]}]
 set pswitch_y [expr {$nswitch_y + 3.2}]
-mirror_place sky130_fd_pr__pfet_01v8 $switch_x $pswitch_y w 0.42 l 0.15 nf 2 guard 1 viagl 100
+mirror_place sky130_fd_pr__pfet_01v8 $switch_x $pswitch_y w 0.42 l 0.15 nf 2 guard 1
 mirror_place sky130_fd_pr__nfet_01v8 $switch_x $nswitch_y w 0.42 l 0.15 nf 2 guard 0
 foreach offset {-0.48 0 0.48} {
     mirror_svia [expr {$switch_x + $offset}] $pswitch_y
@@ -426,10 +425,11 @@ mirror_svia [expr {$switch_x + 2.78}] $nswitch_y
 vline metal1 [expr {$switch_x + 3.22}] $nswitch_y [expr {$nswitch_y - 1.5}] 0.23
 hline metal1 [expr {$switch_x + 3.22}] -22.36 [expr {$nswitch_y - 1.5}] 0.3
 
-# PMOS ring to vdd
+# The PMOS ring carries no metal1, so that the rev_hold gate strap can cross its west side.
+# vdd reaches the ring through one contact of its own above the strap.
 vline metal3 -56.0 -17.0 $pswitch_y 0.5
 hline metal3 -56.0 [expr {$switch_x - 1.05}] $pswitch_y 0.5
-via metal1 metal3 [expr {$switch_x - 1.05}] $pswitch_y
+via locali metal3 [expr {$switch_x - 1.05}] $pswitch_y
 
 
 # Metal5 shield over the hold capacitor, the ng bus and the stacks, tied to vss through the
@@ -450,8 +450,8 @@ foreach r {-6 6} {
 
 
 # Controls leave the switches on metal2 drops to metal3 tracks, which run east to metal2
-# lines beside the array. rb and rb_b also leave the hold switches to the west and run round
-# the array under it, so that no control crosses a row of the stacks.
+# lines beside the array. rb, rb_b, rev_hold and rev_hold_b leave the hold switches to the
+# west and run round the array under it, so that no control crosses a row of the stacks.
 set east_x 59.5
 set east_pitch 1.2
 set channel_y [expr {$nrow - 2.6}]
@@ -503,6 +503,31 @@ via metal1 metal2 5.0 [expr {$prow + 1.32}]
 mirror_control 5.0 [expr {$prow + 1.32}] 1 1
 
 
+# rev_hold: PMOS gate of the diode switch, west over the ring, round the array
+set hold_y [expr {$rb_y - 0.84}]
+set hold_south [expr {$stack_bottom - 3.6}]
+hline metal1 [expr {$switch_x - 1.7}] [expr {$switch_x - 0.78}] [expr {$pswitch_y - 0.53}] 0.23
+vline metal1 [expr {$switch_x - 1.7}] [expr {$pswitch_y - 0.53}] $hold_y 0.23
+via metal1 metal3 [expr {$switch_x - 1.7}] $hold_y
+hline metal3 [expr {$switch_x - 1.7}] -36.5 $hold_y 0.4
+via metal2 metal3 -36.5 $hold_y
+vline metal2 -36.5 $hold_y $hold_south 0.4
+via metal2 metal3 -36.5 $hold_south
+hline metal3 -36.5 [mirror_east 10] $hold_south 0.4
+via metal2 metal3 [mirror_east 10] $hold_south
+
+# rev_hold_b: NMOS gate of the diode switch, down under nin, round the array
+set hold_b_y [expr {$nin_y - 0.84}]
+set hold_b_south [expr {$stack_bottom - 4.4}]
+vline metal1 [expr {$switch_x - 0.24}] [expr {$nswitch_y - 1.0}] $hold_b_y 0.29
+via metal1 metal3 [expr {$switch_x - 0.24}] $hold_b_y
+hline metal3 [expr {$switch_x - 0.24}] -35.5 $hold_b_y 0.4
+via metal2 metal3 -35.5 $hold_b_y
+vline metal2 -35.5 $hold_b_y $hold_b_south 0.4
+via metal2 metal3 -35.5 $hold_b_south
+hline metal3 -35.5 [mirror_east 11] $hold_b_south 0.4
+via metal2 metal3 [mirror_east 11] $hold_b_south
+
 # The other controls, each from its gate contact to its own track and line
 mirror_control -13.5 [expr {$nrow - 1.3}] 2 2
 
@@ -538,7 +563,9 @@ set north_y 10.8
 for {set column 0} {$column <= 9} {incr column} {
     vline metal2 [mirror_east $column] [mirror_channel $column] $north_y 0.4
 }
-set east_edge [expr {[mirror_east 9] + 1.0}]
+vline metal2 [mirror_east 10] $hold_south $north_y 0.4
+vline metal2 [mirror_east 11] $hold_b_south $north_y 0.4
+set east_edge [expr {[mirror_east 11] + 1.0}]
 set west_edge -59.25
 
 
@@ -565,10 +592,8 @@ pin int metal3 $east_pin [dict get $track int] 4
 pin dump metal3 $east_pin [dict get $track dump] 5
 pin ib metal3 $edge_pin -15.54 6
 set column 0
-foreach name {rb rb_b rev_int rev_int_b po_dump_b po_nin_b po_dump po_nin po_int po_int_b} \
-        index {7 8 15 16 14 12 13 11 9 10} {
+foreach name {rb rb_b rev_int rev_int_b po_dump_b po_nin_b po_dump po_nin po_int po_int_b \
+        rev_hold rev_hold_b} index {7 8 15 16 14 12 13 11 9 10 17 18} {
     pin $name metal2 [mirror_east $column] $north_y $index
     incr column
 }
-pin rev_hold metal1 [expr {$switch_x - 0.6}] [expr {$pswitch_y - 0.53}] 17
-pin rev_hold_b metal1 [expr {$switch_x - 0.24}] [expr {$nswitch_y - 0.485}] 18
