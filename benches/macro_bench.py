@@ -21,7 +21,7 @@ from daesense.parameters import INIT, Corner, ParameterError  # noqa: E402
 from daesense.spice import SimulationError, figures, run_deck  # noqa: E402
 
 MACRO = "daesense_core"
-STANDARD = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "HEADER", "NETLIST", "DIR"}
+STANDARD = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "RES", "CAP", "HBT", "HEADER", "NETLIST", "DIR"}
 
 
 def row_values(environment):

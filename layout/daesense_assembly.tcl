@@ -184,7 +184,7 @@ strap metal3 0.5 $d_turn $my $mx $my
 # them on short straps.
 set vss_west 3.0
 set supply_top 76.0
-strap metal3 1.5 0.0 $vss_y [expr {$integrator_east - 2.0}] $vss_y
+strap metal3 1.5 0.75 $vss_y [expr {$integrator_east - 2.0}] $vss_y
 macro_pin vss metal3 0.25 $vss_y
 strap metal3 1.5 $vss_west $vss_y $vss_west $supply_top
 lassign [at daesense_reference vss] rx ry
@@ -357,14 +357,14 @@ set north [expr {[lindex $::bounds(daesense_drivers) 3] + 1.0}]
 foreach name {pd_in rb_in po_int_in po_nin_in po_dump_in rev_int_in rev_hold_in pre_in gate_low_in
               sel_ref_in sel_cell3_in sel_cell2_in sel_cell1_in sel_cell0_in} {
     lassign [at daesense_drivers $name] x y
-    strap metal2 0.4 $x $y $x [expr {$north - 0.15}]
+    strap metal2 0.4 $x $y $x [expr {$north - 0.2}]
     macro_pin [expr {$name eq "pd_in" ? "pd" : $name}] metal2 $x [expr {$north - 0.25}]
 }
 
 # vdd pin at the north edge
 set vdd_pin 105.0
 stack metal2 metal3 $vdd_pin $vdd_y
-strap metal2 0.6 $vdd_pin $vdd_y $vdd_pin [expr {$north - 0.15}]
+strap metal2 0.6 $vdd_pin $vdd_y $vdd_pin [expr {$north - 0.3}]
 macro_pin vdd metal2 $vdd_pin [expr {$north - 0.3}]
 
 # drivers' supplies: vdd from the trunk, vss from the west riser
@@ -413,7 +413,7 @@ foreach name {sel_ref gate_low x_low} layer {metal2 metal1 metal1} {
     lassign [at daesense_clamp $name] x y
     control $name $x $y $layer
 }
-foreach name {rb rb_b po_int po_int_b po_nin po_nin_b po_dump po_dump_b rev_int rev_int_b} {
+foreach name {rb rb_b po_int po_int_b po_nin po_nin_b po_dump po_dump_b rev_int rev_int_b rev_hold rev_hold_b} {
     lassign [at daesense_mirror $name] x y
     control $name $x $y metal2
 }
@@ -469,5 +469,3 @@ proc dev_pin {net cell name} {
     lassign [at $cell $name] x y
     macro_pin $net $layer $x $y
 }
-dev_pin rev_hold daesense_mirror rev_hold
-dev_pin rev_hold_b daesense_mirror rev_hold_b

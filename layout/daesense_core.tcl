@@ -116,4 +116,28 @@ foreach cell $cells {
     load $cell
     gds write $cell
 }
+
+# The macro's abstract. Every layer is blocked but at the pins. Metal5 is blocked over the
+# whole mirror and integrator as well, to keep routing off the held gate and INT: those
+# rectangles are added to the abstract's metal5 blockage as text, since Magic writes its own
+# obstruction layers into no LEF.
+if {"daesense_core" in $cells} {
+    load daesense_core
+    lef write daesense_core.lef -hide
+    set rects ""
+    foreach block {daesense_mirror daesense_integrator} {
+        append rects [format "        RECT %.3f %.3f %.3f %.3f ;\n" {*}$::bounds($block)]
+    }
+    set file [open daesense_core.lef]
+    set lef [read $file]
+    close $file
+    set at [string first "      LAYER met5 ;\n" $lef [string first "  OBS\n" $lef]]
+    if {$at < 0} {
+        error "the abstract has no metal5 blockage to extend"
+    }
+    set at [expr {$at + [string length "      LAYER met5 ;\n"]}]
+    set file [open daesense_core.lef w]
+    puts -nonewline $file [string range $lef 0 [expr {$at - 1}]]$rects[string range $lef $at end]
+    close $file
+}
 quit -noprompt
