@@ -47,8 +47,8 @@ signoff: build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 DRAWN := ota clamp column mirror integrator comparator reference bias drivers
-LAYOUT := $(DRAWN:%=build/layout/daesense_%.gds)
-EXTRACTED := $(DRAWN:%=build/extracted/daesense_%.spice)
+LAYOUT := $(DRAWN:%=build/layout/daesense_%.gds) build/layout/daesense_core.gds build/layout/daesense_core.lef
+EXTRACTED := $(DRAWN:%=build/extracted/daesense_%.spice) build/extracted/daesense_core.spice
 
 layout: $(LAYOUT)
 

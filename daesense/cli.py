@@ -143,8 +143,10 @@ def drawn_blocks():
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     default = config.get("library", {}).get("layout", "")
+    cells = list(config.get("library", {}).get("cells", []))
+    cells += [entry["name"] for entry in config.get("cell", []) if entry["name"] not in cells]
     drawn = []
-    for cell in config.get("library", {}).get("cells", []):
+    for cell in cells:
         layout = next((entry.get("layout", default) for entry in config.get("cell", []) if entry["name"] == cell),
                       default)
         if layout:
@@ -155,6 +157,8 @@ def drawn_blocks():
 def netlist(drawn):
     if not drawn:
         return "schematic"
+    if "daesense_core" in drawn:
+        return "the drawn front end extracted, the controller as RTL"
     return f"extracted {', '.join(cell.removeprefix('daesense_') for cell in drawn)}, the rest schematic"
 
 

@@ -413,9 +413,13 @@ foreach name {sel_ref gate_low x_low} layer {metal2 metal1 metal1} {
     lassign [at daesense_clamp $name] x y
     control $name $x $y $layer
 }
-foreach name {rb rb_b po_int po_int_b po_nin po_nin_b po_dump po_dump_b rev_int rev_int_b rev_hold rev_hold_b} {
+
+# mirror: each driver output and the mirror pin that it drives
+foreach {driver name} {rb rb rb_b rb_b po_int po_int po_int_b po_int_b po_nin po_nin po_nin_b po_nin_b
+                       po_dump po_dump po_dump_b po_dump_b rev_int rev_int rev_int_b rev_int_b
+                       rev_hold rev_hold rev_hold_b rev_hold_b} {
     lassign [at daesense_mirror $name] x y
-    control $name $x $y metal2
+    control $driver $x $y metal2
 }
 lassign [at daesense_integrator pre] x y
 control pre $x $y metal1

@@ -53,8 +53,8 @@ RUNS = {
 }
 
 DRAWN = {"daesense_ota", "daesense_clamp", "daesense_column", "daesense_mirror", "daesense_integrator",
-         "daesense_comparator", "daesense_reference"}
-WHOLE = "extracted core, schematic bias and drivers"
+         "daesense_comparator", "daesense_reference", "daesense_bias", "daesense_drivers", "daesense_core"}
+WHOLE = "extracted front end"
 SOURCES = {
     "whole": WHOLE,
     "power_down": WHOLE + ", controller as routed kit cells",
@@ -210,7 +210,10 @@ def read_figures(path, names):
 
 def schematic_blocks(log):
     """Blocks that a signoff sim run simulated as schematic, from its closing line."""
-    match = re.search(r"^Not a sign-off\. Schematic of ([\w, ]+);", log.read_text(), re.MULTILINE)
+    text = log.read_text()
+    if re.search(r"^Not a sign-off\. (?:Configured|Extracted) netlists;", text, re.MULTILINE):
+        return set()
+    match = re.search(r"^Not a sign-off\. Schematic of ([\w, ]+);", text, re.MULTILINE)
     if not match:
         raise DatasheetError(f"{log.name} does not say which blocks were schematic")
     return {name.strip() for name in match.group(1).split(",")}
@@ -218,9 +221,9 @@ def schematic_blocks(log):
 
 def check_schematic(log):
     found = schematic_blocks(log)
-    if found != {"daesense_bias", "daesense_drivers"}:
+    if found:
         raise DatasheetError(f"{log.name}: schematic blocks {', '.join(sorted(found))}, where the datasheet "
-                             "describes the bias and drivers alone as schematic")
+                             "describes every block as drawn")
 
 
 @dataclass
@@ -414,13 +417,10 @@ def check_netlists(values):
         raise DatasheetError(f"signoff/daesense.toml draws {', '.join(sorted(drawn)) or 'nothing'}, where the "
                              f"datasheet describes {', '.join(sorted(DRAWN))} as drawn")
     for value in values:
-        if value.row.startswith(("peak_", "code_error", "conversion_", "supply_current", "power_down")):
-            if value.netlist != "schematic":
-                raise DatasheetError(f"values.csv: {value.row} ran on '{value.netlist}', where the datasheet "
-                                     "expects the extracted core with schematic bias and drivers")
-        elif value.row.startswith(("gain_ratio", "clamp_phase")) and value.netlist == "schematic":
-            raise DatasheetError(f"values.csv: {value.row} ran on the schematic, where the datasheet "
-                                 "describes it as extracted")
+        if value.row.startswith(("peak_", "code_error", "conversion_", "supply_current", "power_down", "gain_ratio",
+                                 "clamp_phase")) and value.netlist != "configured":
+            raise DatasheetError(f"values.csv: {value.row} ran on '{value.netlist}', where the datasheet "
+                                 "describes every block as extracted")
 
 
 def characteristic_lines(entries, values, run):

@@ -15,7 +15,7 @@ from daesense.spice import run_deck
 DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8\w*)\s+W=([\d.]+)\s+L=([\d.]+)",
                     re.IGNORECASE)
 EXTRACTED_DEVICE = re.compile(r"^X\S+(?:\s+\S+){4}\s+(sky130_fd_pr__[np]fet_01v8\w*)\s.*\bw=([\d.]+)\s+l=([\d.]+)")
-DRAWN = ["ota", "clamp", "column", "mirror", "integrator", "comparator", "reference"]
+DRAWN = ["ota", "clamp", "column", "mirror", "integrator", "comparator", "reference", "bias", "drivers", "core"]
 
 
 def netlists():

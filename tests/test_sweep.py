@@ -220,7 +220,7 @@ def test_garbled_values_fail(tmp_path):
 
 def test_a_transistor_row_off_its_netlist_fails():
     values = sweep.read_values(CASES / "values.csv", "the case")
-    moved = [replace(value, netlist="configured") if value.row == "supply_current" else value for value in values]
+    moved = [replace(value, netlist="schematic") if value.row == "supply_current" else value for value in values]
     with pytest.raises(sweep.DatasheetError, match="supply_current"):
         sweep.check_netlists(moved)
     moved = [replace(value, netlist="schematic") if value.row == "clamp_phase_margin" else value for value in values]
@@ -288,10 +288,10 @@ def test_figures_file_without_a_figure_fails(tmp_path):
 def test_schematic_blocks_from_the_closing_line(tmp_path):
     log = tmp_path / "convert.log"
     log.write_text("convert tt range_b=0 rcell=47k: code=82\n"
-                   "Not a sign-off. Schematic of daesense_bias, daesense_drivers; runs in build/x/spec\n")
+                   "Not a sign-off. Configured netlists; runs in build/x/spec\n")
     sweep.check_schematic(log)
-    log.write_text("Not a sign-off. Schematic of daesense_bias, daesense_clamp, daesense_drivers; runs in x\n")
-    with pytest.raises(sweep.DatasheetError, match="daesense_clamp"):
+    log.write_text("Not a sign-off. Schematic of daesense_bias, daesense_drivers; runs in x\n")
+    with pytest.raises(sweep.DatasheetError, match="daesense_bias, daesense_drivers"):
         sweep.check_schematic(log)
     log.write_text("convert tt range_b=0 rcell=47k: code=82\n")
     with pytest.raises(sweep.DatasheetError, match="which blocks"):
@@ -301,7 +301,7 @@ def test_schematic_blocks_from_the_closing_line(tmp_path):
 def test_areas_need_every_drawn_block(tmp_path):
     path = tmp_path / "report.json"
     path.write_text('{"figures": {"daesense_ota.area_um2": 2081.16}}')
-    with pytest.raises(sweep.DatasheetError, match="daesense_clamp.area_um2"):
+    with pytest.raises(sweep.DatasheetError, match="daesense_bias.area_um2"):
         sweep.read_areas(path)
 
 
