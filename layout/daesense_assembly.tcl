@@ -107,7 +107,7 @@ set drivers_x 110.0
 set dump_riser [expr {$mirror_east + 1.3}]
 set vp_riser [expr {$mirror_east + 2.8}]
 set int_x [expr {$mirror_east + 5.3}]
-set east_int_low [expr {$integrator_east + 2.0}]
+set east_int_low [expr {$integrator_east + 6.0}]
 set east_pd_b [expr {$east_int_low + 1.2}]
 set east_vdd [expr {$east_pd_b + 1.2}]
 set east_cmp [expr {$east_vdd + 1.2}]
@@ -430,7 +430,7 @@ set bias_pd 85.3
 set bias_pd_b 86.1
 lassign [at daesense_comparator pd_b] px py
 foreach name {pd pd_b} riser [list $bias_pd $bias_pd_b] east [list $east_pd $east_pd_b] \
-        bottom [list [expr {$south + 2.0}] $py] {
+        bottom [list [expr {$south + 2.0}] [expr {[lindex $::bounds(daesense_comparator) 3] + 0.5}]] {
     lassign [at daesense_bias $name] bx by
     control $name $riser $by none $east $bottom none
     stack metal2 metal3 $riser $by
@@ -438,9 +438,14 @@ foreach name {pd pd_b} riser [list $bias_pd $bias_pd_b] east [list $east_pd $eas
 }
 lassign [at daesense_comparator pd] cx cy
 strap metal2 0.3 $east_pd [expr {$south + 2.0}] $cx [expr {$south + 2.0}] $cx $cy
-stack metal2 metal4 $east_pd_b $py
-strap metal4 0.3 $east_pd_b $py $px $py
-via metal3 metal4 $px $py
+# pd_b runs just above the comparator, under the vss trunk, which keeps it from the integrator's
+# plates (on metal4 there it took 2.3 fF from INT). It turns to metal3 east of the comparator's
+# bias drop, which it then crosses.
+set pd_b_y [expr {[lindex $::bounds(daesense_comparator) 3] + 0.5}]
+set pd_b_turn [expr {[ax daesense_comparator ib] + 1.3}]
+strap metal2 0.3 $east_pd_b $pd_b_y $pd_b_turn $pd_b_y
+via metal2 metal3 $pd_b_turn $pd_b_y
+strap metal3 0.3 $pd_b_turn $pd_b_y $px $pd_b_y $px $py
 
 # int_low from the south, so that it never crosses INT
 lassign [at daesense_integrator int_low] ix iy
