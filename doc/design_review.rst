@@ -168,7 +168,7 @@ is listed in ``signoff/pending`` with its figure.
 A third set of cases (21 to 32) comes from a review of the drawn front end as landed, by one
 reviewer on the layout and extraction and one on the model, the noise estimate and the datasheet,
 and from a review of the column plan by a third, with the specification and the plan alone. Rows
-21 to 25 and 27 still wait for their fix, and each stands in ``signoff/pending``.
+21 to 25 still wait for their fix, and each stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -224,19 +224,26 @@ and from a review of the column plan by a third, with the specification and the 
        foot, the cell return and VREAD's ground meet at three undrawn points.
      - serious
      - Each bitline has a force pin BLF_i and a sense pin BLS_i, joined at the array, so the
-       bitline's own resistance sits inside the loop. The star point of the drawn assembly is
-       still to come.
+       bitline's own resistance sits inside the loop. In the drawn macro the reference's foot has
+       a metal4 strap of its own to a VSS pad on the west edge, where the cell returns and
+       VREAD's ground belong, and the supply VSS joins that pad by one strap.
      - Every convert, scan and loop bench models the bitline as 200 Ohm and 0.5 pF in four
-       sections with the cell and the sense line at its far end. The star point is open
-       (``core_assembly``).
+       sections with the cell and the sense line at its far end. The star point is drawn in
+       ``layout/daesense_assembly.tcl`` and checked by the macro's LVS in
+       ``signoff/daesense_core.toml``; its resistance is not simulated, since the extraction is
+       of capacitance alone.
    * - 27
      - The reversing mirror is common-centroid in range B only, rb and rb_b cross some rows but
        not others, and the held gate ng has no shield; range A's 3-sigma path mismatch is 2.62%
        against range B's 1.63%.
      - serious
-     - Still to come: split stacks cross-coupled over two rows, rb and rb_b round the array, a
-       metal5 VSS shield.
-     - Open (``core_assembly``).
+     - Every reversing unit is two W=1 stacks, and the range A pair is crossed over two rows.
+       rb and rb_b run round the array, a metal5 VSS shield covers the hold capacitor, the ng bus
+       and the stacks, and the macro's abstract blocks metal5 over the mirror.
+     - gain_ratio_a and gain_ratio_b (``make mismatch``, 30 fixed seeds at tt, extracted mirror):
+       range A 2.58% before (commit 633eec5) and 2.16% after (commit 20ff450), range B 1.56% and
+       1.48%. ng to rb and rb_b 1.52 fF before and 0.37 fF after, and ng to all switch controls
+       0.42 fF in the extracted macro.
    * - 28
      - After reset, or for cells that a single read did not convert, RADDR shows code 0 with OVER
        and ERR clear, exactly an open cell's result, and a dropped START leaves old data behind a
@@ -339,4 +346,6 @@ and from a review of the column plan by a third, with the specification and the 
        benches run one ngspice each in CI and the flow one thread, the one core that signoff counts
        for a command bench. The scan rows lead the project's rows.
      - The clean-clone CI run of commit 2cfa709: 1564 s on 7 of the 8 cores, the rows of
-       signoff/daesense.toml in 1214 s and its faults in 16 s.
+       signoff/daesense.toml in 1214 s and its faults in 16 s. The drain-wire fault later went
+       with the wire estimate that it planted into, once the macro was drawn; the fault
+       range_controls_crossed on the single conversion_typical run took its place.

@@ -2,7 +2,7 @@
 """Writes the results table of README.md from the last whole sign-off runs.
 
 The table sits between the two result markers of README.md and names the runs that made it:
-the whole front end (signoff/daesense.toml), then the drawn core (signoff/daesense_core.toml).
+the whole front end (signoff/daesense.toml), then the drawn blocks and macro (signoff/daesense_core.toml).
 """
 
 import argparse
@@ -29,9 +29,8 @@ def read_table(path):
 
 
 def netlist(row):
-    """What a row was simulated on. signoff calls a row met on the schematic when any block of
-    its bench is schematic; in these runs that is the undrawn bias and drivers beside the
-    extracted core."""
+    """What a row was simulated on. Every bench of the whole front end holds the extracted macro;
+    block benches hold their block's extraction."""
     if not row["Worst"]:
         return ""
     name = row["Row"]
@@ -40,17 +39,19 @@ def netlist(row):
             return "routed sky130_fd_sc_hd cells"
         return "RTL"
     if name.startswith("Code noise"):
-        return "model, from .noise of the extracted core, schematic bias and drivers"
+        return "model, from .noise of the extracted blocks"
     if name.startswith("Model against transistors"):
-        return "model against the extracted core, schematic bias and drivers"
+        return "model against the extracted macro"
     if name.startswith("Supply current in power-down"):
-        return "extracted core, schematic bias and drivers, controller as routed kit cells"
+        return "extracted macro, controller as routed kit cells"
+    if name.startswith("Cell path against reference path"):
+        return "extracted mirror"
+    if name.startswith("Current the column bank draws"):
+        return "extracted column"
     if "model" in row["Status"]:
         return "model"
-    if "schematic" in row["Status"]:
-        return "extracted core, schematic bias and drivers"
     if row["Status"].startswith(("met", "failed", "missed")):
-        return "extracted"
+        return "extracted macro"
     return ""
 
 

@@ -55,6 +55,7 @@ RUNS = {
 DRAWN = {"daesense_ota", "daesense_clamp", "daesense_column", "daesense_mirror", "daesense_integrator",
          "daesense_comparator", "daesense_reference", "daesense_bias", "daesense_drivers", "daesense_core"}
 WHOLE = "extracted front end"
+MACRO = "daesense_core"
 SOURCES = {
     "whole": WHOLE,
     "power_down": WHOLE + ", controller as routed kit cells",
@@ -661,9 +662,11 @@ def read_areas(path):
 
 
 def area_lines(areas):
-    lines = ["| Block | Area (um2) |", "|---|---|"]
-    lines += [f"| {cell.removeprefix('daesense_')} | {area:.0f} |" for cell, area in areas.items()]
-    lines.append(f"| drawn blocks together | {sum(areas.values()):.0f} |")
+    blocks = {cell: area for cell, area in areas.items() if cell != MACRO}
+    lines = ["| Cell | Area (um2) |", "|---|---|"]
+    lines += [f"| {cell.removeprefix('daesense_')} | {area:.0f} |" for cell, area in blocks.items()]
+    lines.append(f"| blocks together | {sum(blocks.values()):.0f} |")
+    lines.append(f"| the macro, {MACRO}, blocks and straps | {areas[MACRO]:.0f} |")
     return lines
 
 
@@ -796,12 +799,18 @@ def replace_blocks(text, blocks):
     return text
 
 
+def area_block():
+    areas = read_areas(CORE_REPORT)
+    return "\n".join([f"Written by scripts/sweep.py from build/signoff/daesense_core/report.json of "
+                      f"`signoff run signoff/daesense_core.toml` ({stamp(CORE_REPORT)}). Source: drawn layout.", ""]
+                     + area_lines(areas))
+
+
 def blocks():
     """Every generated table of the datasheet, and the plots' data, or an error before any is written."""
     whole_run = "signoff run signoff/daesense.toml"
     values = read_values(WHOLE_RUN, whole_run)
     check_netlists(values)
-    areas = read_areas(CORE_REPORT)
     sweeps, silicon, figures = read_sweeps()
     points, worst = read_agreement()
     convert_figures, vectors = read_convert()
@@ -819,22 +828,26 @@ def blocks():
         "conversion": [made_by("convert", WHOLE), ""] + conversion_lines(convert_figures),
         "characteristics": [whole, ""] + characteristics_table(CHARACTERISTICS, values, whole_run),
         "power": [whole, ""] + characteristics_table(POWER, values, whole_run),
-        "area": [f"Written by scripts/sweep.py from build/signoff/daesense_core/report.json of "
-                 f"`signoff run signoff/daesense_core.toml` ({stamp(CORE_REPORT)}). Source: drawn layout.", ""]
-        + area_lines(areas),
         "model": [made_by("model_sweep", "model, with its parameters from block simulations of the "
-                          "extracted core with schematic bias and drivers"), ""]
+                          "extracted blocks"), ""]
         + corner_table(SWEEP_FIGURES, figures, "Model figure") + [""]
         + corner_table(MODEL_PARAMETERS, figures, "Parameter from block simulations"),
-        "noise": [made_by("model_sweep", "model, estimate from .noise of the extracted core with schematic "
-                          "bias and drivers"), ""]
+        "noise": [made_by("model_sweep", "model, estimate from .noise of the extracted blocks"), ""]
         + corner_table([(name, label, "LSB") for name, label in NOISE_PARTS], figures, "Contribution at 2 MOhm, range B"),
         "agreement": [made_by("model_agreement", f"transistor codes from the {WHOLE}, model codes from "
                               "the same run's block simulations"), ""] + agreement_table(points, worst),
         "silicon": [made_by("model_sweep", "model, with Rref from the reference's temperature law and sheet "
                             "corners, which ngspice drops"), ""] + silicon_lines,
     }
-    return {name: "\n".join(lines) for name, lines in text.items()}, sweeps, points, vectors, highest
+    text = {name: "\n".join(lines) for name, lines in text.items()}
+    text["area"] = area_block()
+    return text, sweeps, points, vectors, highest
+
+
+def write_area():
+    """The area table alone, from the drawn blocks' last run, for a layout change between sweeps."""
+    DOCUMENT.write_text(replace_blocks(DOCUMENT.read_text(), {"area": area_block()}))
+    print(f"wrote the area table of {shown(DOCUMENT)}")
 
 
 def write_document():
@@ -866,11 +879,15 @@ def write_document():
 def main(argv):
     parser = argparse.ArgumentParser(prog="scripts/sweep.py")
     parser.add_argument("--doc", action="store_true", help="write the datasheet from the last runs, simulating nothing")
+    parser.add_argument("--area", action="store_true", help="write the area table alone from the drawn blocks' last run")
     parser.add_argument("runs", nargs="*", help=f"runs to make: {', '.join(RUNS)} (default: all)")
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.runs if name not in RUNS]
     if unknown:
         raise DatasheetError(f"no run {', '.join(unknown)}; the runs are {', '.join(RUNS)}")
+    if arguments.area:
+        write_area()
+        return 0
     started = time.monotonic()
     if not arguments.doc:
         if not WHOLE_RUN.is_file():

@@ -318,3 +318,11 @@ def test_datasheet_has_every_marker():
     for name in ("conversion", "characteristics", "power", "area", "model", "noise", "agreement", "silicon"):
         begin, end = sweep.marker(name)
         assert text.count(begin) == 1 and text.count(end) == 1
+
+
+def test_area_lines_sum_the_blocks_alone():
+    areas = {"daesense_ota": 2000.0, "daesense_clamp": 100.0, "daesense_core": 60000.0}
+    lines = sweep.area_lines(areas)
+    assert "| blocks together | 2100 |" in lines
+    assert "| the macro, daesense_core, blocks and straps | 60000 |" in lines
+    assert not any(line.startswith("| core ") for line in lines)

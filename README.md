@@ -59,44 +59,106 @@ only by the integrated voltage.
 
 ## Layout
 
-The core's blocks are drawn in Magic from the kit's device generators and wired by hand-placed
-straps (`layout/daesense_core.tcl`, one file a block, run by `make layout`). Each block is its own
-leaf cell with the schematic's ports, so every bench can take the blocks it needs, and the clamp
-loop can still be broken at the clamp gate between the OTA and the clamp. The assembly of the
-blocks (`spice/daesense_core.sp`) is still a netlist, with estimated wire loads on the nets
-between them. The reference resistor is drawn too, so that the core's loop bench runs on drawn
-cells alone. The areas below are those of the drawn layout, from `signoff run
-signoff/daesense_core.toml` in the clean-clone CI run of commit 2cfa709.
+The analog front end is drawn as one macro, `daesense_core`, which is what every bench of the
+whole front end simulates. Each block is a leaf cell drawn in Magic from the kit's device
+generators (`layout/daesense_NAME.tcl`, one file a block), and `layout/daesense_assembly.tcl`
+places the blocks and joins them with hand-placed straps, with no router. `make layout` runs both
+through `layout/daesense_core.tcl` and writes the macro's GDS and its abstract
+`build/layout/daesense_core.lef`. The macro's schematic, `spice/daesense_core.sp`, holds the
+blocks, the bias, the reference and the switch drivers and carries no wire estimate, because the
+extraction brings the straps' own capacitance.
 
-| Block | Area (um2) | Arrangement |
+The analog row stands on a VSS trunk 28 um above the south edge. From the west it holds the
+column bank, whose bitline pins leave at the south edge, the clamp and the reference above the
+OTA, the range mirror and the integrator, with INT in a 10 um gap between the last two. The bias
+and the comparator sit under the trunk, the bias's VT and the comparator's input on short straps.
+A VDD trunk runs over the row, the control channel over it (one metal3 track for each of the 27
+switch controls) and the driver strip at the top, so the controller's lines, PD, CMP and VDD
+arrive at the north edge.
+
+The reference's foot has a metal4 strap of its own to a VSS pad on the west edge, and the supply
+VSS joins that pad by one strap. The pad is the star point: the array's cell returns and VREAD's
+ground belong on it, so no supply current flows between the reference's foot, the cells' return
+and the read bias. The abstract therefore shows VSS twice, the pad and the trunk's end below it.
+
+No switch-control line crosses INT, the mirror's held gate ng or a bitline's force or sense
+track. The controls drop from the channel straight onto the column, the clamp, the mirror and the
+precharge switch, int_low reaches the integrator from below, the comparator's pd and pd_b come
+round by the east edge, and no strap of the macro passes over the mirror. Static lines cross INT
+at five points, VP, VT and the comparator's bias on metal2, the VSS trunk and the comparator's VSS
+strap on metal3. In the extracted macro INT couples 2.5 fF to all switch controls together, most
+of it inside the mirror's and the integrator's own switches (rev_int 0.53 fF, int_low 0.39 fF),
+and ng couples 0.42 fF (rb_b 0.27 fF, rb 0.10 fF).
+
+The reversing mirror's units are each two W=1 stacks, and the range A pair is crossed over two
+rows, so XNOUT and XNIN1 share one centroid. rb and rb_b run round the array, and a metal5 VSS
+shield covers the hold capacitor, the ng bus and the stacks. With this the range A path's 3-sigma
+mismatch fell from 2.58% to 2.16% and range B's from 1.56% to 1.48% (`make mismatch`, 30 fixed
+seeds at tt, extracted mirror, on commits 633eec5 and 20ff450), and ng's coupling to rb and rb_b from 1.52 to 0.37 fF.
+
+The abstract blocks every layer but at the pins, and metal5 over the whole mirror and integrator
+as well, to keep an integrator's routing off ng and INT. The areas below are from `signoff run
+signoff/daesense_core.toml`, which also finds no DRC error (KLayout's deck and Magic's full
+rules), an LVS match for every block and for the macro, and an abstract true to its layout, in
+the clean-clone CI run named under Results.
+
+| Cell | Area (um2) | Arrangement |
 |---|---|---|
+| daesense_core | 62794 | the macro, 378.5 by 165.9 um; the blocks below and their straps |
 | ota | 2081 | input pair as four fingers A B B A in its own well tied to the tail; sinks, cascodes and loads as mirrored pairs; 0.98 pF compensation MIM beside the output |
 | clamp | 103 | one row on a shared VSS rail; Rref has a force strap and a sense strap that meet only at its pin, and s runs 1.6 um clear of the force bus x |
-| column | 822.8 | four identical slices at a 3 um pitch, each a pull-down, a force switch, a sense switch and, below them, a 100 kOhm guard of two res_high_po segments in one ring; switch controls enter at the top edge and the bitline pins leave at the bottom; x and s are metal3 buses 1.9 um apart, and no strap or via is shared between force and sense |
-| mirror | 10198 | 26 PMOS units of four fingers in one common-centroid row round the always-on output unit, with a dummy unit at each end; 11 NMOS stacks in one common-centroid column round the output stack, with dummy rows; hold capacitor and its switches beside the column |
+| column | 823 | four identical slices at a 3 um pitch, each a pull-down, a force switch, a sense switch and a 100 kOhm guard of two res_high_po segments; no strap or via is shared between force and sense |
+| mirror | 13911 | 26 PMOS units of four fingers in one common-centroid row round the always-on output unit; 11 NMOS units of two W=1 stacks in a column with dummy rows, the range A pair crossed; hold capacitor and its switches beside it under a metal5 shield |
 | integrator | 12604 | twelve 29 um MIM units (20.4 pF) in one 4 x 3 array, INT on the top plates, bottom plates on VSS |
 | comparator | 1292 | input pair A B B A in its own well; tail, bias and second-stage sources as fingers of one diffusion |
 | reference | 55 | three 0.69 um xhigh_po segments in series in one guard ring |
+| bias | 1030 | the NMOS reference and its sinks in one common-centroid row, the PMOS taps in another, the VT, VP and dump diodes in a third, dummies at every row end |
+| drivers | 518 | one strip of gate columns, PMOS over NMOS, outputs on the south edge in the channel's order |
 
-The areas are the figures of `signoff run signoff/daesense_core.toml`, which also finds no DRC
-error (KLayout's deck and Magic's full rules) and an LVS match in every block. The picture,
-from left to right ota, clamp, column, reference, comparator, mirror and integrator, is made by
-`make layout-png` (`scripts/layout_png.py`).
+The picture (`make layout-png`, from the macro's GDS) shows the column at the west edge, the
+OTA with its compensation MIM, the mirror with the PMOS row over the NMOS column, the integrator's
+array, the bias and the comparator along the bottom, and the channel and drivers at the top.
 
-![Drawn blocks](doc/layout.png)
+![Drawn front end](doc/layout.png)
+
+### Macro pins
+
+| Pin | Edge | Layer | Description |
+|---|---|---|---|
+| blf0 to blf3, bls0 to bls3 | south | metal2 | force and sense lines of the four bitlines |
+| vread | south | metal2 | 50 mV read bias |
+| ibias | south | metal2 | 200 nA bias current |
+| vss | west | metal4 and metal3 | the star pad (cell returns, VREAD's ground) and the supply VSS |
+| vdd | north | metal2 | supply |
+| pd | north | metal2 | power-down |
+| sel_cell0_in to sel_cell3_in, sel_ref_in, gate_low_in, po_int_in, po_nin_in, po_dump_in, rev_int_in, rev_hold_in, pre_in, rb_in | north | metal2 | the controller's switch controls, into the drivers |
+| cmp | north | metal2 | the comparator's output, to the controller |
+
+### Netlists
+
+The controller's transistor view is OpenROAD's own `write_cdl` of the routed block, converted by
+`daesense/logic_spice.py` only to add the junction geometry that the kit's cell SPICE lacks; its
+GDS is not extracted, because the one bench that uses it, power_down, turns on cell leakage and
+not on wires. `spice/daesense_drivers.sp` is typed out by `scripts/gen_drivers.py` from the same
+lists that the drivers' layout loop uses. The macro's benches that must reach inside it (the clamp
+loop and the settle bench) take its extraction as signoff gives it, and `benches/macro_bench.py`
+brings the nets they probe out to ports (`daesense/netlist.py`), since no tool breaks a net of an
+extracted netlist.
 
 ## Results
 
 Every row of `signoff/daesense.toml` (the specification's locked limits, then the project's own
-rows for cases of the design review) and of `signoff/daesense_core.toml` (the drawn core's loop),
+rows for cases of the design review) and of `signoff/daesense_core.toml` (the clamp loop on the drawn macro),
 as judged by `signoff run`. The figure is the one nearest its limit over the row's corners and
 resistances. A code error is counted beyond one LSB, so a negative figure is a code within one
 LSB of the ideal. Rows that are not built yet stand in `signoff/pending` with their reasons.
 
-The drawn blocks (ota, clamp, column, mirror, integrator, comparator and reference) are simulated from
-their extracted layouts in every row. signoff calls a row "met on the schematic" when any block
-of its bench is still a schematic, which for the whole front end is the bias and the drivers
-(never drawn), so the Netlist column says which part is which.
+Every bench that holds the whole front end (the conversions, scans, power-down, settle and clamp
+loop rows) simulates the macro's extraction, with the controller as RTL in d_cosim (or as its
+routed kit cells in power_down). Block benches (gain_ratio on the mirror, column_leakage on the
+column) simulate their own block's extraction, and the model takes its parameters from block
+benches that join the extracted blocks with estimated wire loads (`model_fixture` in
+`signoff/pending`).
 
 <!-- results begin: written by scripts/results_table.py -->
 
@@ -184,10 +246,10 @@ controller's d_cosim library and the drawn core from source, runs `make test`, r
 | `make test` | the Python tests (pytest, after `make extract`) and the controller's benches |
 | `make build` | the cell model (`build/models/memristor.osdi`), the controller's d_cosim library, and the controller through the stock flow, its routed netlist written by OpenROAD's write_cdl and converted to SPICE (`build/logic/daesense_ctrl_routed.sp`) for the power-down bench; the flow takes about 4 minutes on 8 cores |
 | `make routed-read` | one read at tt, range A, 47 kOhm, first through d_cosim and then on the routed controller alone with CMP replayed from that read; prints both codes and PRECHARGE counts and fails when they differ (about 1 h 50 min single-threaded) |
-| `make layout` | the seven drawn blocks from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/` |
-| `make extract` | the extracted netlists of the drawn blocks in `build/extracted/`, through `signoff extract` (LVS included), for the device-geometry test |
-| `make layout-png` | `doc/layout.png` from that GDS, through KLayout |
-| `make pex` | convert at the six code-error resistances and the clamp loop at 20 kOhm and 2 MOhm, at typical, with the drawn blocks extracted |
+| `make layout` | the nine drawn blocks and the macro from `layout/daesense_core.tcl`, as Magic cells and GDS in `build/layout/`, with the macro's abstract `daesense_core.lef` |
+| `make extract` | the extracted netlists of the drawn blocks and the macro in `build/extracted/`, through `signoff extract` (LVS included), for the device-geometry test |
+| `make layout-png` | `doc/layout.png` from the macro's GDS, through KLayout |
+| `make pex` | convert at the six code-error resistances and the clamp loop at 20 kOhm and 2 MOhm, at typical, on the extracted macro |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives beyond the sign-off corners, outside CI; writes `doc/crossings.md` |
 | `make sweep` | the parameter bench and the model over both ranges at tt, ss and ff, the ten transistor points a corner and one conversion's waveforms (`scripts/sweep.py`, outside CI), then the datasheet's tables and plots; `python3 scripts/sweep.py --doc` writes them again from the last runs without simulating |
 
@@ -391,7 +453,7 @@ installed, so it is not run.
 | Folder | Content |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `daesense_NAME.sp` (`daesense_drivers.sp` is typed out by `scripts/gen_drivers.py`) |
-| `layout/` | the Magic Tcl script of the drawn core, `daesense_core.tcl`, and one file a drawn block |
+| `layout/` | the Magic Tcl script of the drawn front end, `daesense_core.tcl`, one file a drawn block and the macro's assembly, `daesense_assembly.tcl` |
 | `rtl/` | the controller `daesense_ctrl.sv`, its reset release `daesense_reset_sync.sv`, its one-vector d_cosim wrapper, its timing constraints and build rules |
 | `tb/` | the controller's self-checking bench, its reset test and a d_cosim deck |
 | `models/` | the cell, a threshold memristor in Verilog-A |
@@ -399,7 +461,7 @@ installed, so it is not run.
 | `daesense/` | Python: units, raw files, the convert measurement, the model, its parameter bench, the noise estimate, the controller's cell netlist writer, the make entry points |
 | `scripts/` | the controller's flow, synthesis and timing scripts, the testbench's value writer, and the generators of the crossings table, the results table, the sweep and the pictures |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project wrote, `tests/faults/` the planted faults |
-| `signoff/` | the configurations (`daesense.toml` for the whole front end, `daesense_core.toml` for the drawn core), the copied locked limits and the pending list |
+| `signoff/` | the configurations (`daesense.toml` for the whole front end, `daesense_core.toml` for the drawn blocks and the macro), the copied locked limits and the pending list |
 | `doc/` | the datasheet (`datasheet.md`, with its plots), the design review, the design failures met and the crossings table |
 
 The cell model follows "Design and Application of Sequential Logic Circuits Based on

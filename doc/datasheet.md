@@ -288,9 +288,10 @@ Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `sign
 
 ## Area
 
-Each drawn block is its own leaf cell in Magic. The assembly of the blocks is still a netlist
-with estimated wire loads, so no figure covers the core as one cell yet, and the bias, the
-drivers and the controller are not drawn.
+The analog front end is one drawn macro, daesense_core, 378.5 by 165.9 um, whose abstract
+(`build/layout/daesense_core.lef`, from `make layout`) is the view to place. Its leaf cells are
+the blocks below, joined by the macro's straps. The controller is not part of the macro: it is
+placed and routed by the kit's stock flow as a block of its own.
 
 <!-- sweep area begin: written by scripts/sweep.py -->
 

@@ -352,3 +352,36 @@ the strap closes it.
 via sat 0.3 um below the end of the nin bus on metal3, so LVS found that drain on a net of its
 own. The bus now starts at that via. The same pass moved the ib via off a cascode gate contact
 (met1.2) and the ib dip under the vdd line 0.35 um clear of it (met3.2).
+
+**Bias schematic in another bin.** The bias schematic gave the reference one W=4 device and each
+sink one W=2 device, while the drawn row has W=1 fingers. The kit bins its nfet by width, so the
+extracted sinks carried 103 nA against the schematic's 90.7 nA, and the conversion's supply
+current rose from 2.98 to 3.39 uA when the bias was first simulated from its layout (tt, 47 kOhm).
+The schematic now lists the units as drawn, four W=1 for the reference and two for each sink.
+
+**Bias wells too close.** XMpoff's generated well ended 0.12 um from the PMOS row's well
+(nwell.2a, and hvi.5 in Magic's rules). A bridging strip left notches, so one nwell rectangle now
+covers both.
+
+**Driver strip, metal2 notches.** Metal2 lines of 0.2 um between wider via pads left gaps under
+0.14 um wherever a metal3 track ran just below an input or drain via (38 met2.2 errors). Every
+vertical metal2 line of the strip is now as wide as the pads, 0.4 um.
+
+**Driver strip, taps.** The tap strips stopped 0.1 um inside a well that ends at the cell edge,
+where 0.18 um is needed (diff/tap.10), and their first contacts sat too close to the strip ends
+(licon.7, li.5). The strips are inset by 0.25 um and their contacts start 0.55 um in.
+
+**Driver strip, long links on metal1.** Tracks were first handed out west to east, so two long
+links took the metal1 tracks and the short local links went to metal3. They are now handed out
+shortest first, and only the 11 long links use metal3.
+
+**pd_b beside the integrator's plates.** The first route of the comparator's pd_b ran on metal4
+just below the integrator, parallel to the bottom edge of the top plates, and the extracted macro
+showed 2.3 fF between it and INT, more than all the other switch controls together. It now runs
+on metal2 and metal3 under the vss trunk, and INT's coupling to every switch control fell from
+4.7 to 2.5 fF, nearly all of it inside the mirror's and integrator's own switches.
+
+**A loop variable that named the output folder.** A loop over the mirror's control pairs in the
+assembly used the variable output, which the layout script already held as its output folder, so
+make layout wrote every cell into a folder named after the last pin and then reported the GDS
+missing. The loop variable is now driver.
