@@ -1,4 +1,4 @@
-# daesense drawn core: one leaf cell for each block (ota, clamp, column, mirror, integrator, comparator, reference)
+# daesense front end: one leaf cell for each block, then the macro daesense_core that joins them
 # Run from the project root by make layout; writes build/layout only.
 
 # Coordinates here are in um. Magic's internal grid on sky130A is 5 nm; box values reads

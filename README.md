@@ -261,7 +261,7 @@ than four resistances stops with a message that names the allowed values.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
+| VDD, VSS | supply | 1.62 to 1.98 V; the macro's VSS star pad takes the array's cell returns and VREAD's ground (see Layout) |
 | BLF0 to BLF3 | analog | force line of bitline i, 50 mV while cell i is read, VSS otherwise |
 | BLS0 to BLS3 | analog | sense line of bitline i, joined to BLF_i at the array (at the cell for a single cell) |
 | VREAD | analog in | 50 mV read bias, high impedance |
