@@ -1,11 +1,4 @@
-"""Runs a deck on the extracted macro with some of its inner nets brought out to ports.
-
-    python3 benches/macro_bench.py DECK [--bring-out NET,...] [--gate NET:NEW]
-
-The deck instantiates daesense_core with those nets appended to its ports. Its .lib line gives
-way to the corner's header, its .param line takes the row's values, and every name = number
-line that ngspice prints is passed on as a figure.
-"""
+"""A deck on the extracted macro, with inner nets of the macro brought out to ports of its own."""
 
 import argparse
 import os

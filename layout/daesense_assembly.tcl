@@ -260,45 +260,45 @@ inner_label int metal4 $int_x [expr {$iy - 10.0}]
 set bias_east [lindex $::bounds(daesense_bias) 2]
 set bias_vss_riser [expr {$bias_east + 1.2}]
 
-lassign [at daesense_bias vt] bx by
+# A bias output east on metal3 to a via onto metal2 at via_x; gives the pin's height
+proc bias_stub {name via_x} {
+    lassign [at daesense_bias $name] bx by
+    strap metal3 0.3 $bx $by $via_x $by
+    stack metal2 metal3 $via_x $by
+    return $by
+}
+
 set vt_via [expr {$bias_east + 2.0}]
-strap metal3 0.3 $bx $by $vt_via $by
-stack metal2 metal3 $vt_via $by
+set by [bias_stub vt $vt_via]
 lassign [at daesense_comparator inn] cx cy
 set vt_riser [expr {$cx - 0.7}]
 strap metal2 0.2 $vt_via $by $vt_riser $by $vt_riser $cy $cx $cy
 inner_label vt metal2 $vt_riser [expr {$cy - 2.0}]
 
-lassign [at daesense_bias ib_comp] bx by
 set ib_comp_via [expr {$bias_east + 3.0}]
-strap metal3 0.3 $bx $by $ib_comp_via $by
-stack metal2 metal3 $ib_comp_via $by
+set by [bias_stub ib_comp $ib_comp_via]
 lassign [at daesense_comparator ib] cx cy
 set ib_comp_riser [expr {$vt_riser - 3.5}]
 set ib_comp_top [expr {$cy + 1.9}]
 strap metal2 0.2 $ib_comp_via $by $ib_comp_riser $by $ib_comp_riser $ib_comp_top $cx $ib_comp_top $cx $cy
 via metal1 metal2 $cx $cy
 
-lassign [at daesense_bias vp] bx by
-set vp_via [expr {$bias_east + 4.0}]
-strap metal3 0.3 $bx $by $vp_via $by
-stack metal2 metal3 $vp_via $by
+# The same, on along metal2 and up a metal4 riser to the height top
+proc bias_riser {name via_x riser top} {
+    set by [bias_stub $name $via_x]
+    strap metal2 0.2 $via_x $by $riser $by
+    stack metal2 metal4 $riser $by
+    strap metal4 0.3 $riser $by $riser $top
+}
+
 lassign [at daesense_integrator vp] ix iy
-strap metal2 0.2 $vp_via $by $vp_riser $by
-stack metal2 metal4 $vp_riser $by
-strap metal4 0.3 $vp_riser $by $vp_riser $iy
+bias_riser vp [expr {$bias_east + 4.0}] $vp_riser $iy
 stack metal2 metal4 $vp_riser $iy
 strap metal2 0.2 $vp_riser $iy $ix $iy
 via metal1 metal2 $ix $iy
 
-lassign [at daesense_bias dump] bx by
-set dump_via [expr {$bias_east + 5.0}]
-strap metal3 0.3 $bx $by $dump_via $by
-stack metal2 metal3 $dump_via $by
 lassign [at daesense_mirror dump] mx my
-strap metal2 0.2 $dump_via $by $dump_riser $by
-stack metal2 metal4 $dump_riser $by
-strap metal4 0.3 $dump_riser $by $dump_riser $my
+bias_riser dump [expr {$bias_east + 5.0}] $dump_riser $my
 via metal3 metal4 $dump_riser $my
 strap metal3 0.3 $dump_riser $my $mx $my
 

@@ -466,18 +466,24 @@ proc mirror_control {x y track column} {
     via metal2 metal3 [mirror_east $column] [mirror_channel $track]
 }
 
+# From a gate strap at (x, y) west on metal3, down to south on metal2, and east on metal3 under
+# the array to the line of its column
+proc mirror_round {x y west south column} {
+    via metal1 metal3 $x $y
+    hline metal3 $x $west $y 0.4
+    via metal2 metal3 $west $y
+    vline metal2 $west $y $south 0.4
+    via metal2 metal3 $west $south
+    hline metal3 $west [mirror_east $column] $south 0.4
+    via metal2 metal3 [mirror_east $column] $south
+}
+
 # rb: NMOS gate of the ngb switch, west on metal3, round the array, NMOS gate of the range B switch
 set rb_y [expr {$pswitch_y - 1.8}]
 set rb_south [expr {$stack_bottom - 2.0}]
 hline metal1 [expr {$switch_x + 0.24}] [expr {$switch_x + 2.0}] [expr {$nswitch_y + 0.485}] 0.23
 vline metal1 [expr {$switch_x + 2.0}] [expr {$nswitch_y + 0.485}] $rb_y 0.23
-via metal1 metal3 [expr {$switch_x + 2.0}] $rb_y
-hline metal3 [expr {$switch_x + 2.0}] -33.5 $rb_y 0.4
-via metal2 metal3 -33.5 $rb_y
-vline metal2 -33.5 $rb_y $rb_south 0.4
-via metal2 metal3 -33.5 $rb_south
-hline metal3 -33.5 [mirror_east 0] $rb_south 0.4
-via metal2 metal3 [mirror_east 0] $rb_south
+mirror_round [expr {$switch_x + 2.0}] $rb_y -33.5 $rb_south 0
 vline metal2 [mirror_east 0] $rb_south [mirror_channel 0] 0.4
 vline metal1 3.0 [expr {$nrow - 0.8}] [expr {$nrow - 1.5}] 0.23
 via metal1 metal2 3.0 [expr {$nrow - 1.5}]
@@ -490,13 +496,7 @@ set rb_b_south [expr {$stack_bottom - 2.8}]
 hline metal1 [expr {$switch_x + 0.24}] [expr {$switch_x + 3.0}] $rb_b_y 0.23
 vline metal1 [expr {$switch_x + 3.0}] $rb_b_west [expr {$nswitch_y + 0.5}] 0.3
 rect metal1 [expr {$switch_x + 2.81}] [expr {$rb_b_y - 0.115}] [expr {$switch_x + 3.19}] $rb_b_west
-via metal1 metal3 [expr {$switch_x + 3.0}] $rb_b_west
-hline metal3 [expr {$switch_x + 3.0}] -34.5 $rb_b_west 0.4
-via metal2 metal3 -34.5 $rb_b_west
-vline metal2 -34.5 $rb_b_west $rb_b_south 0.4
-via metal2 metal3 -34.5 $rb_b_south
-hline metal3 -34.5 [mirror_east 1] $rb_b_south 0.4
-via metal2 metal3 [mirror_east 1] $rb_b_south
+mirror_round [expr {$switch_x + 3.0}] $rb_b_west -34.5 $rb_b_south 1
 vline metal2 [mirror_east 1] $rb_b_south [mirror_channel 1] 0.4
 hline metal1 3.0 5.0 [expr {$prow + 1.32}] 0.23
 via metal1 metal2 5.0 [expr {$prow + 1.32}]
@@ -508,25 +508,13 @@ set hold_y [expr {$rb_y - 0.84}]
 set hold_south [expr {$stack_bottom - 3.6}]
 hline metal1 [expr {$switch_x - 1.7}] [expr {$switch_x - 0.78}] [expr {$pswitch_y - 0.53}] 0.23
 vline metal1 [expr {$switch_x - 1.7}] [expr {$pswitch_y - 0.53}] $hold_y 0.23
-via metal1 metal3 [expr {$switch_x - 1.7}] $hold_y
-hline metal3 [expr {$switch_x - 1.7}] -36.5 $hold_y 0.4
-via metal2 metal3 -36.5 $hold_y
-vline metal2 -36.5 $hold_y $hold_south 0.4
-via metal2 metal3 -36.5 $hold_south
-hline metal3 -36.5 [mirror_east 10] $hold_south 0.4
-via metal2 metal3 [mirror_east 10] $hold_south
+mirror_round [expr {$switch_x - 1.7}] $hold_y -36.5 $hold_south 10
 
 # rev_hold_b: NMOS gate of the diode switch, down under nin, round the array
 set hold_b_y [expr {$nin_y - 0.84}]
 set hold_b_south [expr {$stack_bottom - 4.4}]
 vline metal1 [expr {$switch_x - 0.24}] [expr {$nswitch_y - 1.0}] $hold_b_y 0.29
-via metal1 metal3 [expr {$switch_x - 0.24}] $hold_b_y
-hline metal3 [expr {$switch_x - 0.24}] -35.5 $hold_b_y 0.4
-via metal2 metal3 -35.5 $hold_b_y
-vline metal2 -35.5 $hold_b_y $hold_b_south 0.4
-via metal2 metal3 -35.5 $hold_b_south
-hline metal3 -35.5 [mirror_east 11] $hold_b_south 0.4
-via metal2 metal3 [mirror_east 11] $hold_b_south
+mirror_round [expr {$switch_x - 0.24}] $hold_b_y -35.5 $hold_b_south 11
 
 # The other controls, each from its gate contact to its own track and line
 mirror_control -13.5 [expr {$nrow - 1.3}] 2 2
