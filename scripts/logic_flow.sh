@@ -49,6 +49,11 @@ export OR_SEED = 1
 # a dummy load whose output has no net, and the finish step's clock-tree picture hangs on it.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 export NUM_CORES = $cores
+
+# The hold buffer dlygate4sd3_1 holds a pfet_01v8_hvt of 0.42/0.5, whose model at ss has a
+# negative Pclm and Dsub. With ngspice's model checks off, as in sign-off, its operating point can
+# land on a second solution that draws 786 nA in power-down at ss, 0 C and 1.98 V.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
 EOF
 
 # Stock flow

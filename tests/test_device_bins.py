@@ -15,15 +15,18 @@ from daesense.spice import run_deck
 DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8\w*)\s+W=([\d.]+)\s+L=([\d.]+)",
                     re.IGNORECASE)
 EXTRACTED_DEVICE = re.compile(r"^X\S+(?:\s+\S+){4}\s+(sky130_fd_pr__[np]fet_01v8\w*)\s.*\bw=([\d.]+)\s+l=([\d.]+)")
+# the kit's cells in the routed controller give their sizes in micrometres as w=420000u
+CELL_DEVICE = re.compile(r"^X\S+(?:\s+\S+){4}\s+(sky130_fd_pr__[np]fet_01v8\w*)\s+w=([\d.e+]+)u\s+l=([\d.e+]+)u")
 DRAWN = ["ota", "clamp", "column", "mirror", "integrator", "comparator", "reference", "bias", "drivers", "core"]
+ROUTED = ROOT / "build" / "logic" / "daesense_ctrl_routed.sp"
 
 
 def netlists():
     extracted = [ROOT / "build" / "extracted" / f"daesense_{block}.spice" for block in DRAWN]
-    missing = [path.name for path in extracted if not path.is_file()]
+    missing = [path.name for path in extracted + [ROUTED] if not path.is_file()]
     if missing:
-        pytest.fail(f"no extracted netlist {', '.join(missing)}; run make extract")
-    return sorted((ROOT / "spice").glob("*.sp")) + [ROOT / "benches/include/frontend.sp"] + extracted
+        pytest.fail(f"no netlist {', '.join(missing)}; run make build and make extract")
+    return sorted((ROOT / "spice").glob("*.sp")) + [ROOT / "benches/include/frontend.sp"] + extracted + [ROUTED]
 
 
 def geometries():
@@ -33,6 +36,9 @@ def geometries():
             match = DEVICE.match(line) or EXTRACTED_DEVICE.match(line)
             if match:
                 found.add((match.group(1), float(match.group(2)), float(match.group(3))))
+            match = CELL_DEVICE.match(line)
+            if match:
+                found.add((match.group(1), round(float(match.group(2)) / 1e6, 4), round(float(match.group(3)) / 1e6, 4)))
     return sorted(found)
 
 
@@ -40,6 +46,7 @@ def test_geometries_found():
     found = geometries()
     assert len(found) > 20
     assert ("sky130_fd_pr__pfet_01v8", 17.5, 0.7) in found
+    assert ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15) in found
 
 
 @pytest.mark.parametrize("corner, temperature", [("ss", 0), ("ss", 70), ("ff", 0), ("ff", 70), ("tt", 27)])

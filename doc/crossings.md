@@ -18,20 +18,24 @@ samples in each range at typical, because 30 samples pin a sigma only to about 1
 verdict below is signoff's own, for the row named, at the crossing's values, and a miss would
 stay in the table.
 
-The runs below simulate the drawn blocks (ota, clamp, mirror, integrator, comparator and
-reference) from their extracted layouts, with the bias and the drivers as schematic, which is
-what signoff's "met on the schematic" refers to. Every row is met at every crossing. The
-300-sample 3 sigma of the path gain error is 2.38% in range A and 1.54% in range B, beside
-2.62% and 1.63% from the 30 samples of the sign-off run. An earlier run of the same groups with
-every block as schematic, made before any block was drawn and without the 300-sample runs, met
-every row as well. Its worst figures were 66.2 degrees of phase margin (ss_low_passives,
-2 MOhm), a code error of -0.12% beyond 1 LSB (ss_cold_high_supply, range B, 200 kOhm), a peak
-cell voltage of 56.3 mV (ff_high_passives, 2 MOhm) and 0.34 nA in power-down
-(ff_high_passives).
+The runs below simulate the whole front end from the drawn macro's extraction (clamp_loop,
+convert and power_down) and the mirror from its own (gain_ratio), with the controller as RTL in
+d_cosim, or in power_down as its routed kit cells. They ran on the tree of commit acc0bb4, and
+power_down again on commit b72daef with the flow change below. Every row is met at every
+crossing. The 300-sample 3 sigma of the path gain error is 2.53% in range A and 1.66% in range
+B, beside 2.16% and 1.48% from 30 samples (`make mismatch` on commit 20ff450).
+
+The first power_down run drew 786.8 nA at ss_cold_high_supply, against 100 nA. The flow had
+put a dlygate4sd3_1 as a hold buffer on the controller's always-on reset release, and that cell
+holds a pfet_01v8_hvt of 0.42/0.5 whose model at ss has a negative Pclm and Dsub. With the model
+checks off, as in sign-off, the operating point took a second solution in which that device,
+off, passed 786 nA. The flow no longer uses the cell (`scripts/logic_flow.sh`), the crossing then
+drew 0.61 nA, and `tests/test_device_bins.py` now checks the routed controller's cell
+geometries with the model checks on as well.
 
 <!-- crossings begin: written by scripts/crossings.py -->
 
-Written by scripts/crossings.py on 2026-12-24 from the runs
+Written by scripts/crossings.py on 2026-12-25 from the runs
 
     signoff sim benches/crossings.toml clamp_loop --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives -j 2 --out build/crossings/loop --at rcell=20k,2meg
     signoff sim benches/crossings.toml gain_ratio --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives -j 2 --out build/crossings/ratio --at range_b=0,1 --samples 0
@@ -43,62 +47,62 @@ Written by scripts/crossings.py on 2026-12-24 from the runs
 
 | Corner | Bench | Values | Figures |
 |---|---|---|---|
-| ss_cold_high_supply | clamp_loop | rcell=20k | pm_deg 88.958, ugb_hz 72998 |
-| ss_cold_high_supply | clamp_loop | rcell=2meg | pm_deg 70.533, ugb_hz 1.161e+05 |
-| ff_hot_low_supply | clamp_loop | rcell=20k | pm_deg 88.883, ugb_hz 72171 |
-| ff_hot_low_supply | clamp_loop | rcell=2meg | pm_deg 69.278, ugb_hz 1.1318e+05 |
-| ss_low_passives | clamp_loop | rcell=20k | pm_deg 88.695, ugb_hz 89897 |
-| ss_low_passives | clamp_loop | rcell=2meg | pm_deg 66.663, ugb_hz 1.4094e+05 |
-| ff_high_passives | clamp_loop | rcell=20k | pm_deg 89.111, ugb_hz 58488 |
-| ff_high_passives | clamp_loop | rcell=2meg | pm_deg 72.864, ugb_hz 92676 |
-| ss_cold_high_supply | gain_ratio | range_b=0.0 | error_pct 0.06673 |
-| ss_cold_high_supply | gain_ratio | range_b=1.0 | error_pct 0.084697 |
-| ff_hot_low_supply | gain_ratio | range_b=0.0 | error_pct 0.063879 |
-| ff_hot_low_supply | gain_ratio | range_b=1.0 | error_pct 0.075721 |
-| ss_low_passives | gain_ratio | range_b=0.0 | error_pct 0.05827 |
-| ss_low_passives | gain_ratio | range_b=1.0 | error_pct 0.063694 |
-| ff_high_passives | gain_ratio | range_b=0.0 | error_pct 0.075944 |
-| ff_high_passives | gain_ratio | range_b=1.0 | error_pct 0.11317 |
-| ss_cold_high_supply | convert | range_b=0.0 rcell=20k | code 221, ideal 220.73, error_pct -0.33056, peak_cell_v 0.055159 |
-| ss_cold_high_supply | convert | range_b=0.0 rcell=63k | code 70, ideal 70.073, error_pct -1.3231, peak_cell_v 0.055533 |
-| ss_cold_high_supply | convert | range_b=0.0 rcell=200k | code 22, ideal 22.073, error_pct -4.1999, peak_cell_v 0.05569 |
-| ff_hot_low_supply | convert | range_b=0.0 rcell=20k | code 163, ideal 163.15, error_pct -0.52078, peak_cell_v 0.053283 |
-| ff_hot_low_supply | convert | range_b=0.0 rcell=63k | code 52, ideal 51.794, error_pct -1.5325, peak_cell_v 0.053618 |
-| ff_hot_low_supply | convert | range_b=0.0 rcell=200k | code 16, ideal 16.315, error_pct -4.1984, peak_cell_v 0.053753 |
-| ss_low_passives | convert | range_b=0.0 rcell=20k | code 163, ideal 163.22, error_pct -0.47477, peak_cell_v 0.052706 |
-| ss_low_passives | convert | range_b=0.0 rcell=63k | code 52, ideal 51.818, error_pct -1.5776, peak_cell_v 0.052969 |
-| ss_low_passives | convert | range_b=0.0 rcell=200k | code 16, ideal 16.323, error_pct -4.1507, peak_cell_v 0.053098 |
-| ff_high_passives | convert | range_b=0.0 rcell=20k | code 220, ideal 220.63, error_pct -0.16608, peak_cell_v 0.05576 |
-| ff_high_passives | convert | range_b=0.0 rcell=63k | code 70, ideal 70.042, error_pct -1.3672, peak_cell_v 0.056109 |
-| ff_high_passives | convert | range_b=0.0 rcell=200k | code 22, ideal 22.063, error_pct -4.2452, peak_cell_v 0.056311 |
-| ss_cold_high_supply | convert | range_b=1.0 rcell=200k | code 220, ideal 220.73, error_pct -0.12249, peak_cell_v 0.055689 |
-| ss_cold_high_supply | convert | range_b=1.0 rcell=630k | code 70, ideal 70.073, error_pct -1.3231, peak_cell_v 0.05576 |
-| ss_cold_high_supply | convert | range_b=1.0 rcell=2meg | code 22, ideal 22.073, error_pct -4.1999, peak_cell_v 0.055796 |
-| ff_hot_low_supply | convert | range_b=1.0 rcell=200k | code 163, ideal 163.15, error_pct -0.52078, peak_cell_v 0.053757 |
-| ff_hot_low_supply | convert | range_b=1.0 rcell=630k | code 52, ideal 51.794, error_pct -1.5325, peak_cell_v 0.053819 |
-| ff_hot_low_supply | convert | range_b=1.0 rcell=2meg | code 16, ideal 16.315, error_pct -4.1984, peak_cell_v 0.053852 |
-| ss_low_passives | convert | range_b=1.0 rcell=200k | code 163, ideal 163.22, error_pct -0.47477, peak_cell_v 0.053075 |
-| ss_low_passives | convert | range_b=1.0 rcell=630k | code 52, ideal 51.818, error_pct -1.5776, peak_cell_v 0.053151 |
-| ss_low_passives | convert | range_b=1.0 rcell=2meg | code 16, ideal 16.323, error_pct -4.1507, peak_cell_v 0.053184 |
-| ff_high_passives | convert | range_b=1.0 rcell=200k | code 220, ideal 220.63, error_pct -0.16608, peak_cell_v 0.056288 |
-| ff_high_passives | convert | range_b=1.0 rcell=630k | code 70, ideal 70.042, error_pct -1.3672, peak_cell_v 0.056393 |
-| ff_high_passives | convert | range_b=1.0 rcell=2meg | code 22, ideal 22.063, error_pct -4.2452, peak_cell_v 0.056444 |
-| ss_cold_high_supply | power_down | - | idd_na 0.21622 |
-| ff_hot_low_supply | power_down | - | idd_na 0.25393 |
-| ss_low_passives | power_down | - | idd_na 0.13748 |
-| ff_high_passives | power_down | - | idd_na 0.33787 |
+| ss_cold_high_supply | clamp_loop | rcell=20k | pm_deg 88.938, ugb_hz 75632 |
+| ss_cold_high_supply | clamp_loop | rcell=2meg | pm_deg 67.62, ugb_hz 1.1843e+05 |
+| ff_hot_low_supply | clamp_loop | rcell=20k | pm_deg 88.866, ugb_hz 73779 |
+| ff_hot_low_supply | clamp_loop | rcell=2meg | pm_deg 66.553, ugb_hz 1.1395e+05 |
+| ss_low_passives | clamp_loop | rcell=20k | pm_deg 88.687, ugb_hz 89819 |
+| ss_low_passives | clamp_loop | rcell=2meg | pm_deg 64.16, ugb_hz 1.3861e+05 |
+| ff_high_passives | clamp_loop | rcell=20k | pm_deg 89.089, ugb_hz 61584 |
+| ff_high_passives | clamp_loop | rcell=2meg | pm_deg 69.947, ugb_hz 96293 |
+| ss_cold_high_supply | gain_ratio | range_b=0.0 | error_pct 0.11735 |
+| ss_cold_high_supply | gain_ratio | range_b=1.0 | error_pct 0.086787 |
+| ff_hot_low_supply | gain_ratio | range_b=0.0 | error_pct 0.11483 |
+| ff_hot_low_supply | gain_ratio | range_b=1.0 | error_pct 0.07516 |
+| ss_low_passives | gain_ratio | range_b=0.0 | error_pct 0.10938 |
+| ss_low_passives | gain_ratio | range_b=1.0 | error_pct 0.091218 |
+| ff_high_passives | gain_ratio | range_b=0.0 | error_pct 0.12653 |
+| ff_high_passives | gain_ratio | range_b=1.0 | error_pct 0.1124 |
+| ss_cold_high_supply | convert | range_b=0.0 rcell=20k | code 221, ideal 220.73, error_pct -0.33056, peak_cell_v 0.054964 |
+| ss_cold_high_supply | convert | range_b=0.0 rcell=63k | code 70, ideal 70.073, error_pct -1.3231, peak_cell_v 0.055378 |
+| ss_cold_high_supply | convert | range_b=0.0 rcell=200k | code 22, ideal 22.073, error_pct -4.1999, peak_cell_v 0.055586 |
+| ff_hot_low_supply | convert | range_b=0.0 rcell=20k | code 163, ideal 163.15, error_pct -0.52078, peak_cell_v 0.052819 |
+| ff_hot_low_supply | convert | range_b=0.0 rcell=63k | code 52, ideal 51.794, error_pct -1.5325, peak_cell_v 0.053133 |
+| ff_hot_low_supply | convert | range_b=0.0 rcell=200k | code 16, ideal 16.315, error_pct -4.1984, peak_cell_v 0.053278 |
+| ss_low_passives | convert | range_b=0.0 rcell=20k | code 163, ideal 163.22, error_pct -0.47477, peak_cell_v 0.051984 |
+| ss_low_passives | convert | range_b=0.0 rcell=63k | code 52, ideal 51.818, error_pct -1.5776, peak_cell_v 0.052217 |
+| ss_low_passives | convert | range_b=0.0 rcell=200k | code 16, ideal 16.323, error_pct -4.1507, peak_cell_v 0.052367 |
+| ff_high_passives | convert | range_b=0.0 rcell=20k | code 221, ideal 220.63, error_pct -0.28717, peak_cell_v 0.055605 |
+| ff_high_passives | convert | range_b=0.0 rcell=63k | code 70, ideal 70.042, error_pct -1.3672, peak_cell_v 0.056114 |
+| ff_high_passives | convert | range_b=0.0 rcell=200k | code 22, ideal 22.063, error_pct -4.2452, peak_cell_v 0.056345 |
+| ss_cold_high_supply | convert | range_b=1.0 rcell=200k | code 220, ideal 220.73, error_pct -0.12249, peak_cell_v 0.055584 |
+| ss_cold_high_supply | convert | range_b=1.0 rcell=630k | code 70, ideal 70.073, error_pct -1.3231, peak_cell_v 0.055686 |
+| ss_cold_high_supply | convert | range_b=1.0 rcell=2meg | code 22, ideal 22.073, error_pct -4.1999, peak_cell_v 0.055733 |
+| ff_hot_low_supply | convert | range_b=1.0 rcell=200k | code 163, ideal 163.15, error_pct -0.52078, peak_cell_v 0.053278 |
+| ff_hot_low_supply | convert | range_b=1.0 rcell=630k | code 52, ideal 51.794, error_pct -1.5325, peak_cell_v 0.053345 |
+| ff_hot_low_supply | convert | range_b=1.0 rcell=2meg | code 16, ideal 16.315, error_pct -4.1984, peak_cell_v 0.053382 |
+| ss_low_passives | convert | range_b=1.0 rcell=200k | code 163, ideal 163.22, error_pct -0.47477, peak_cell_v 0.052371 |
+| ss_low_passives | convert | range_b=1.0 rcell=630k | code 52, ideal 51.818, error_pct -1.5776, peak_cell_v 0.052437 |
+| ss_low_passives | convert | range_b=1.0 rcell=2meg | code 16, ideal 16.323, error_pct -4.1507, peak_cell_v 0.052469 |
+| ff_high_passives | convert | range_b=1.0 rcell=200k | code 220, ideal 220.63, error_pct -0.16608, peak_cell_v 0.056344 |
+| ff_high_passives | convert | range_b=1.0 rcell=630k | code 70, ideal 70.042, error_pct -1.3672, peak_cell_v 0.056447 |
+| ff_high_passives | convert | range_b=1.0 rcell=2meg | code 22, ideal 22.063, error_pct -4.2452, peak_cell_v 0.056498 |
+| ss_cold_high_supply | power_down | - | idd_na 0.6081 |
+| ff_hot_low_supply | power_down | - | idd_na 1.1041 |
+| ss_low_passives | power_down | - | idd_na 0.3611 |
+| ff_high_passives | power_down | - | idd_na 1.7087 |
 
 signoff's verdicts over those runs:
 
 | Row | Verdict | Worst figure (limit) | Where |
 |---|---|---|---|
-| clamp_phase_margin | met | 66.6632 deg (at least 55) | ss_low_passives rcell=2meg; 8 values from 66.663 to 89.111 |
-| code_error_a | met on the schematic | -0.166075 % of reading beyond 1 LSB (at most 3) | ff_high_passives range_b=0.0 rcell=20k; 12 values from -4.2452 to -0.16608 |
-| peak_cell_a | met on the schematic | 0.0563107 V (at most 0.12) | ff_high_passives range_b=0.0 rcell=200k; 12 values from 0.052706 to 0.056311 |
-| code_error_b | met on the schematic | -0.122487 % of reading beyond 1 LSB (at most 3) | ss_cold_high_supply range_b=1.0 rcell=200k; 12 values from -4.2452 to -0.12249 |
-| peak_cell_b | met on the schematic | 0.0564444 V (at most 0.12) | ff_high_passives range_b=1.0 rcell=2meg; 12 values from 0.053075 to 0.056444 |
-| power_down_current | met on the schematic | 0.337867 nA (at most 100) | ff_high_passives; 4 values from 0.13748 to 0.33787 |
-| gain_ratio_a | met | 2.376803 % (at least -4, at most 4) | tt range_b=0.0, 3sigma of 300 samples; 2 values from -2.2629 to 2.3768 |
-| gain_ratio_b | met | 1.544022 % (at least -4, at most 4) | tt range_b=1.0, 3sigma of 300 samples; 2 values from -1.4609 to 1.544 |
+| clamp_phase_margin | met | 64.1604 deg (at least 55) | ss_low_passives rcell=2meg; 8 values from 64.16 to 89.089 |
+| code_error_a | met | -0.287165 % of reading beyond 1 LSB (at most 3) | ff_high_passives range_b=0.0 rcell=20k; 12 values from -4.2452 to -0.28717 |
+| peak_cell_a | met | 0.0563454 V (at most 0.12) | ff_high_passives range_b=0.0 rcell=200k; 12 values from 0.051984 to 0.056345 |
+| code_error_b | met | -0.122487 % of reading beyond 1 LSB (at most 3) | ss_cold_high_supply range_b=1.0 rcell=200k; 12 values from -4.2452 to -0.12249 |
+| peak_cell_b | met | 0.056498 V (at most 0.12) | ff_high_passives range_b=1.0 rcell=2meg; 12 values from 0.052371 to 0.056498 |
+| power_down_current | met on the schematic | 1.70867 nA (at most 100) | ff_high_passives; 4 values from 0.3611 to 1.7087 |
+| gain_ratio_a | met | 2.532044 % (at least -4, at most 4) | tt range_b=0.0, 3sigma of 300 samples; 2 values from -2.2021 to 2.532 |
+| gain_ratio_b | met | 1.659245 % (at least -4, at most 4) | tt range_b=1.0, 3sigma of 300 samples; 2 values from -1.5153 to 1.6592 |
 
 <!-- crossings end -->

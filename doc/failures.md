@@ -385,3 +385,12 @@ on metal2 and metal3 under the vss trunk, and INT's coupling to every switch con
 assembly used the variable output, which the layout script already held as its output folder, so
 make layout wrote every cell into a folder named after the last pin and then reported the GDS
 missing. The loop variable is now driver.
+
+**A hold buffer with a broken model at ss.** The power-down bench at ss, 0 C and 1.98 V (make
+crossings) drew 786.8 nA. The whole current ran through one off pfet_01v8_hvt of 0.42/0.5 in the
+dlygate4sd3_1 that the flow had placed as a hold buffer on the always-on reset release. The kit's
+model of that size has a negative Pclm and Dsub at ss, which ngspice refuses as fatal with its
+model checks on; with them off, as in sign-off, the operating point took a second solution. The
+device check of the tests had left out the routed controller's cells. The flow now keeps
+dlygate4sd3_1 out, the hold fix takes clkdlybuf4s cells, the crossing draws 0.61 nA, and the
+device check reads the routed netlist too.
