@@ -21,7 +21,7 @@ stay in the table.
 The runs below simulate the whole front end from the drawn macro's extraction (clamp_loop,
 convert and power_down) and the mirror from its own (gain_ratio), with the controller as RTL in
 d_cosim, or in power_down as its routed kit cells. They ran on the tree of commit acc0bb4, and
-power_down again on commit b72daef with the flow change below. Every row is met at every
+power_down again on commit fb01706, which made the flow change below. Every row is met at every
 crossing. The 300-sample 3 sigma of the path gain error is 2.53% in range A and 1.66% in range
 B, beside 2.16% and 1.48% from 30 samples (`make mismatch` on commit 20ff450).
 
