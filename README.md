@@ -162,50 +162,50 @@ benches that join the extracted blocks with estimated wire loads (`model_fixture
 
 <!-- results begin: written by scripts/results_table.py -->
 
-Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.toml in the clean-clone CI run of commit 2cfa709 (bash .ci/run, empty HOME, CI=true, 1564 s on 7 of the 8 cores) on 2026-12-25; the drawn blocks (column and its guard resistors included) from their extracted layouts, the bias and drivers as schematic transistors, the controller as RTL in d_cosim except in the power-down bench, where it is the routed kit cells.
+Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.toml in the clean-clone CI run of commit d69d3f8 (bash .ci/run, empty HOME, CI=true, 1667 s on 7 of the 8 cores) on 2026-12-25; every bench of the whole front end on the extracted macro, block benches on their blocks' extraction, the controller as RTL in d_cosim except in the power-down bench, where it is the routed kit cells.
 
 | Row | Limit | Figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Code error, one conversion, range A, 47 kOhm, typical | at most 3 | -0.84445 | % of reading beyond 1 LSB | tt range_b=0 rcell=47k | extracted core, schematic bias and drivers | met on the schematic |
-| Code error, one conversion, range B, 1.2 MOhm, every corner | at most 3 | -2.1427 | % of reading beyond 1 LSB | ss range_b=1 rcell=1.2meg | extracted core, schematic bias and drivers | met on the schematic |
-| Code error, range A, 20k 63k 200k, beyond 1 LSB | at most 3 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic |
-| Code error, range B, 200k 630k 2M, beyond 1 LSB | at most 3 | -0.015057 | % of reading beyond 1 LSB | tt range_b=1 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Cell path against reference path gain error, range A, mismatch | at least -4, at most 4 | 2.6237 | % | tt range_b=0, 3sigma of 30 samples | extracted | met |
-| Cell path against reference path gain error, range B, mismatch | at least -4, at most 4 | 1.6343 | % | tt range_b=1, 3sigma of 30 samples | extracted | met |
-| Peak cell voltage magnitude over a conversion, range A | at most 0.12 | 0.054967 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude over a conversion, range B | at most 0.12 | 0.055072 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
-| Clamp loop phase margin, 20 kOhm and 2 MOhm cell loads | at least 55 | 65.473 | deg | ff rcell=2meg | extracted | met |
-| Mean supply current over a conversion, range A, 20 kOhm | at most 12 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic |
-| Supply current in power-down, fast corner, 70 C | at most 100 | 1.7495 | nA | ff | extracted core, schematic bias and drivers, controller as routed kit cells | met on the schematic |
-| Code noise sigma at 2 MOhm, model, estimate from .noise | at most 0.5 | 0.18597 | LSB | ss | model, from .noise of the extracted core, schematic bias and drivers | met on the schematic |
-| Model against transistors, five resistances per range, worst code difference | at most 2 | 1 | LSB | tt | model against the extracted core, schematic bias and drivers | met on the schematic |
+| Code error, one conversion, range A, 47 kOhm, typical | at most 3 | -0.84445 | % of reading beyond 1 LSB | tt range_b=0 rcell=47k | extracted macro | met |
+| Code error, one conversion, range B, 1.2 MOhm, every corner | at most 3 | -2.1427 | % of reading beyond 1 LSB | ss range_b=1 rcell=1.2meg | extracted macro | met |
+| Code error, range A, 20k 63k 200k, beyond 1 LSB | at most 3 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted macro | met |
+| Code error, range B, 200k 630k 2M, beyond 1 LSB | at most 3 | -0.12249 | % of reading beyond 1 LSB | ss range_b=1 rcell=200k | extracted macro | met |
+| Cell path against reference path gain error, range A, mismatch | at least -4, at most 4 | 2.2741 | % | tt range_b=0, 3sigma of 30 samples | extracted mirror | met |
+| Cell path against reference path gain error, range B, mismatch | at least -4, at most 4 | -1.5486 | % | tt range_b=1, 3sigma of 30 samples | extracted mirror | met |
+| Peak cell voltage magnitude over a conversion, range A | at most 0.12 | 0.05577 | V | ff range_b=0 rcell=200k | extracted macro | met |
+| Peak cell voltage magnitude over a conversion, range B | at most 0.12 | 0.055915 | V | ff range_b=1 rcell=2meg | extracted macro | met |
+| Clamp loop phase margin, 20 kOhm and 2 MOhm cell loads | at least 55 | 65.919 | deg | ff rcell=2meg | extracted macro | met |
+| Mean supply current over a conversion, range A, 20 kOhm | at most 12 | 3.7191 | uA | tt range_b=0 rcell=20k | extracted macro | met |
+| Supply current in power-down, fast corner, 70 C | at most 100 | 1.7085 | nA | ff | extracted macro, controller as routed kit cells | met on the schematic |
+| Code noise sigma at 2 MOhm, model, estimate from .noise | at most 0.5 | 0.17264 | LSB | ss | model, from .noise of the extracted blocks | met |
+| Model against transistors, five resistances per range, worst code difference | at most 2 | 1 | LSB | tt | model against the extracted macro | met |
 | Controller self-checking bench around the front-end model, failed checks | at most 0 | 0 |  | tt | RTL | met |
 | Controller reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | RTL | met |
-| Controller setup slack, slow and fast corners, 5% derate, routed | at least 0 | 3.6003 | ns | tt | routed sky130_fd_sc_hd cells | met |
-| Controller hold slack, slow and fast corners, 5% derate, routed | at least 0 | 0.1901 | ns | tt | routed sky130_fd_sc_hd cells | met |
+| Controller setup slack, slow and fast corners, 5% derate, routed | at least 0 | 3.3287 | ns | tt | routed sky130_fd_sc_hd cells | met |
+| Controller hold slack, slow and fast corners, 5% derate, routed | at least 0 | 0.2358 | ns | tt | routed sky130_fd_sc_hd cells | met |
 | Controller routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | routed sky130_fd_sc_hd cells | met |
-| code_error_a_stretch | at most 1.5 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
-| code_error_b_stretch | at most 1.5 | -0.015057 | % of reading beyond 1 LSB | tt range_b=1 rcell=200k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
-| supply_current_stretch | at most 6 | 3.3014 | uA | tt range_b=0 rcell=20k | extracted core, schematic bias and drivers | met on the schematic (stretch) |
-| Worst code error of the in-range cells of a range B scan, beyond 1 LSB | at most 3 | -0.12249 | % of reading beyond 1 LSB | ss range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Worst code error of the in-range cells of a range A scan, beyond 1 LSB | at most 3 | -0.50586 | % of reading beyond 1 LSB | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted core, schematic bias and drivers | met on the schematic |
-| A 20 kOhm cell read in range B at 1.62 V and 70 C ends with OVER set | at least 1 | 1 |  | tt range_b=1 rcell=20k temp=70 vdd=1.62 | extracted core, schematic bias and drivers | met on the schematic |
-| An open cell (1 GOhm) in range B reads code 0 | at most 0 | 0 |  | tt range_b=1 rcell=1000meg | extracted core, schematic bias and drivers | met on the schematic |
-| Code error of a 150 kOhm read in range A directly after its over-range read in range B | at most 3 | -1.4632 | % of reading beyond 1 LSB | ss rcell=150k | extracted core, schematic bias and drivers | met on the schematic |
-| Code error of a 47 kOhm read after 2 us of power-down in INTEGRATE with RST_N high | at most 3 | -0.82725 | % of reading beyond 1 LSB | ff pd_pulse=175.3 range_b=0 rcell=47k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from a 10 us supply ramp to 1.98 V to the end of a conversion, range B, 2 MOhm | at most 0.12 | 0.055072 | V | ff range_b=1 rcell=2meg supply_ramp=1 vdd=1.98 | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range A | at most 0.12 | 0.054967 | V | ff range_b=0 rcell=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range B | at most 0.12 | 0.055072 | V | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
-| Cells of a range B scan that break the flags: the open cell reads 0, the 20 kOhm cell 255 with OVER | at most 0 | 0 |  | ss range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak voltage magnitude of each bitline's cell from its select's rise to 100 ns after its fall, over a range B scan | at most 0.12 | 0.067894 | V | ff range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak voltage magnitude of every unselected bitline's cell over a range B scan, from 100 ns after its select falls | at most 0.12 | 0.0037313 | V | ff range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted core, schematic bias and drivers | met on the schematic |
-| Peak voltage magnitude of each bitline's cell from its select's rise to 100 ns after its fall, over a range A scan | at most 0.12 | 0.067676 | V | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted core, schematic bias and drivers | met on the schematic |
-| Peak voltage magnitude of every unselected bitline's cell over a range A scan, from 100 ns after its select falls | at most 0.12 | 0.002682 | V | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from the end of power-down to the end of a range B read of a 2 MOhm cell whose sense line is open at the array | at most 0.12 | 0.054319 | V | ff range_b=1 rcell=2meg sense_open=1 | extracted core, schematic bias and drivers | met on the schematic |
-| Peak cell voltage magnitude from the end of power-down to the end of a range A read of a 47 kOhm cell whose sense line is open at the array | at most 0.12 | 0.05373 | V | ff range_b=0 rcell=47k sense_open=1 | extracted core, schematic bias and drivers | met on the schematic |
-| Current the column bank draws from x and s beside a read of cell 0, bitlines 1 to 3 at VSS | at most 250 | 14.22 | pA | ff | extracted | met |
-| Cell path current into INT over INTEGRATE against its operating point, range B, 2 MOhm | at least -0.5, at most 0.5 | -0.021802 | % | ff range_b=1 rcell=2meg | extracted core, schematic bias and drivers | met on the schematic |
-| Clamp loop phase margin of the drawn core, 20 kOhm and 2 MOhm cell loads | at least 55 | 65.473 | deg | ff rcell=2meg | extracted | met |
+| code_error_a_stretch | at most 1.5 | -0.33056 | % of reading beyond 1 LSB | ss range_b=0 rcell=20k | extracted macro | met (stretch) |
+| code_error_b_stretch | at most 1.5 | -0.12249 | % of reading beyond 1 LSB | ss range_b=1 rcell=200k | extracted macro | met (stretch) |
+| supply_current_stretch | at most 6 | 3.7191 | uA | tt range_b=0 rcell=20k | extracted macro | met (stretch) |
+| Worst code error of the in-range cells of a range B scan, beyond 1 LSB | at most 3 | -0.12249 | % of reading beyond 1 LSB | ss range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted macro | met |
+| Worst code error of the in-range cells of a range A scan, beyond 1 LSB | at most 3 | -0.50586 | % of reading beyond 1 LSB | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted macro | met |
+| A 20 kOhm cell read in range B at 1.62 V and 70 C ends with OVER set | at least 1 | 1 |  | tt range_b=1 rcell=20k temp=70 vdd=1.62 | extracted macro | met |
+| An open cell (1 GOhm) in range B reads code 0 | at most 0 | 0 |  | tt range_b=1 rcell=1000meg | extracted macro | met |
+| Code error of a 150 kOhm read in range A directly after its over-range read in range B | at most 3 | -1.4632 | % of reading beyond 1 LSB | ss rcell=150k | extracted macro | met |
+| Code error of a 47 kOhm read after 2 us of power-down in INTEGRATE with RST_N high | at most 3 | -0.61314 | % of reading beyond 1 LSB | ff pd_pulse=175.3 range_b=0 rcell=47k | extracted macro | met |
+| Peak cell voltage magnitude from a 10 us supply ramp to 1.98 V to the end of a conversion, range B, 2 MOhm | at most 0.12 | 0.055915 | V | ff range_b=1 rcell=2meg supply_ramp=1 vdd=1.98 | extracted macro | met |
+| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range A | at most 0.12 | 0.05577 | V | ff range_b=0 rcell=200k | extracted macro | met |
+| Peak cell voltage magnitude from the end of power-down to the end of a conversion, range B | at most 0.12 | 0.055915 | V | ff range_b=1 rcell=2meg | extracted macro | met |
+| Cells of a range B scan that break the flags: the open cell reads 0, the 20 kOhm cell 255 with OVER | at most 0 | 0 |  | ss range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted macro | met |
+| Peak voltage magnitude of each bitline's cell from its select's rise to 100 ns after its fall, over a range B scan | at most 0.12 | 0.068749 | V | ff range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted macro | met |
+| Peak voltage magnitude of every unselected bitline's cell over a range B scan, from 100 ns after its select falls | at most 0.12 | 0.0057354 | V | ff range_b=1 rcell0=2meg rcell1=20k rcell2=1000meg rcell3=200k | extracted macro | met |
+| Peak voltage magnitude of each bitline's cell from its select's rise to 100 ns after its fall, over a range A scan | at most 0.12 | 0.068254 | V | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted macro | met |
+| Peak voltage magnitude of every unselected bitline's cell over a range A scan, from 100 ns after its select falls | at most 0.12 | 0.005155 | V | tt range_b=0 rcell0=20k rcell1=200k rcell2=63k rcell3=1000meg | extracted macro | met |
+| Peak cell voltage magnitude from the end of power-down to the end of a range B read of a 2 MOhm cell whose sense line is open at the array | at most 0.12 | 0.055085 | V | ff range_b=1 rcell=2meg sense_open=1 | extracted macro | met |
+| Peak cell voltage magnitude from the end of power-down to the end of a range A read of a 47 kOhm cell whose sense line is open at the array | at most 0.12 | 0.054346 | V | ff range_b=0 rcell=47k sense_open=1 | extracted macro | met |
+| Current the column bank draws from x and s beside a read of cell 0, bitlines 1 to 3 at VSS | at most 250 | 14.22 | pA | ff | extracted column | met |
+| Cell path current into INT over INTEGRATE against its operating point, range B, 2 MOhm | at least -0.5, at most 0.5 | -0.019516 | % | ff range_b=1 rcell=2meg | extracted macro | met |
+| Clamp loop phase margin of the drawn core, 20 kOhm and 2 MOhm cell loads | at least 55 | 65.919 | deg | ff rcell=2meg | extracted macro | met |
 
 <!-- results end -->
 
@@ -470,21 +470,20 @@ equations (2-27) to (2-31).
 
 ## Run times
 
-The clean-clone CI run of commit 2cfa709 (`bash .ci/run`, empty HOME, `CI=true`,
-`DAESENSE_WORKERS=1`) took 1564 s, inside the 30 minutes that CI aims at. It ran on 7 of the 8
+The clean-clone CI run of commit d69d3f8 (`bash .ci/run`, empty HOME, `CI=true`,
+`DAESENSE_WORKERS=1`) took 1667 s, inside the 30 minutes that CI aims at. It ran on 7 of the 8
 cores, because a single-threaded routed read held the eighth. Install, `make build` (with the
-controller's stock flow), `make layout` and `make test` took about 5.5 minutes,
-`signoff run signoff/daesense.toml` 1214 s for its rows and 16 s for its two planted faults, and
-`signoff run signoff/daesense_core.toml` under a minute.
+controller's stock flow), `make layout` and `make test` (311 tests) took about 4 minutes,
+`signoff run signoff/daesense.toml` 1298 s for its rows and 102 s for its two planted faults, and
+`signoff run signoff/daesense_core.toml` 41 s.
 
-Three things brought the rows from 2060 s down to 1214 s. The planted drain-wire fault is now
-caught by the settle bench (three transients of about 15 s) in place of model_agreement's 30
-conversions. The power_down transient is 10 us instead of 100 us (193 s at ff in this run, 665 s
-before, profiled with ngspice's rusage: 3435 time points, 45% device load and 39% factoring). The
-scan rows lead the project's rows, so the scans started 5 minutes into the rows instead of 21
-and ran 468 to 656 s. model_agreement ran 691 to 803 s a corner with one worker, the last run to
-end, and logic_flow 750 s on one core. No bench starts more ngspice processes than the one core
-that signoff counts for it.
+The drawn macro cost the rows little. Its extraction takes about 30 s once a run, a conversion
+on it took 71 s at tt as on the blocks joined by a netlist, and the clamp loop and settle benches
+run on it as command benches in seconds. The planted fault range_controls_crossed reruns the one
+conversion of conversion_typical (about 100 s with its extraction), where the drain-wire fault
+that it replaced reran three settle transients (16 s). The scan rows lead the project's rows,
+model_agreement runs one ngspice at a time, and logic_flow runs on one core. No bench starts more
+ngspice processes than the one core that signoff counts for it.
 
 These are benchmarks of single runs on this machine, not timed tests, and timings here have
 varied by up to three times between runs. One conversion transient (`signoff sim
@@ -493,5 +492,5 @@ ngspice run that stops after DONE) took 70 s of CPU on commit 9ebe964 (9,847 tim
 thirds of them within 40 ns of a clock edge). The parameter bench with its 30 mismatch draws
 (model_parameters) took 319 s of CPU at tt. model_agreement at ss with one worker took 12.5
 minutes alone. `make build` took 3 min 39 s on 8 cores, nearly all of it the stock flow.
-`make sweep` took 21 minutes on 3 cores, `make pex` 2 min 4 s and `make crossings` about 20
-minutes on 4 cores, all three on commits from before the column.
+`make sweep` took 21 minutes on 3 cores on commits from before the macro. `make pex` and
+`make crossings` ran on the macro (commit acc0bb4) in about 6 and 18 minutes beside each other.

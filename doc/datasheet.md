@@ -295,18 +295,21 @@ placed and routed by the kit's stock flow as a block of its own.
 
 <!-- sweep area begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `signoff run signoff/daesense_core.toml` (2026-12-25 03:12). Source: drawn layout.
+Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `signoff run signoff/daesense_core.toml` (2026-12-25 07:14). Source: drawn layout.
 
-| Block | Area (um2) |
+| Cell | Area (um2) |
 |---|---|
+| bias | 1030 |
 | clamp | 103 |
 | column | 823 |
 | comparator | 1292 |
+| drivers | 518 |
 | integrator | 12604 |
-| mirror | 10198 |
+| mirror | 13911 |
 | ota | 2081 |
 | reference | 55 |
-| drawn blocks together | 27157 |
+| blocks together | 32418 |
+| the macro, daesense_core, blocks and straps | 62794 |
 
 <!-- sweep area end -->
 
