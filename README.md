@@ -446,7 +446,9 @@ CELL are launched on the falling clock edge, RADDR is asynchronous and its path 
 ERR is bounded at 20 ns, the comparator input is asynchronous and bounded only by its
 wire delay, the asynchronous stop rev_int = race && cmp has its own bounds, and PD and RST_N are
 asynchronous resets released by the two always-on flip-flops. The flow's `make lvs` fails as
-installed, so it is not run.
+installed, so it is not run. The flow keeps the hold buffer dlygate4sd3_1 out: the kit's model of
+its pfet_01v8_hvt of 0.42/0.5 is broken at ss, and in power-down at ss, 0 C and 1.98 V it made
+the routed controller draw 787 nA (doc/crossings.md).
 
 ## Repository
 
