@@ -333,7 +333,8 @@ and from a review of the column plan by a third, with the specification and the 
        the tree switched inside one step and the count flip-flops' hold races came out wrong.
      - ``make routed-read`` at tt, range A, 47 kOhm, the routed controller with CMP replayed from
        the d_cosim read and each rising edge cut into 1 ns breakpoints: code 82 and PRECHARGE 64
-       clocks, equal to the d_cosim read (the tree of commit 2cfa709).
+       clocks, equal to the d_cosim read (the tree of commit 2cfa709), and the same again on
+       the routed controller of commit d69d3f8, whose flow keeps dlygate4sd3_1 out.
    * - 39
      - CI missed its 30 minutes (2264 s at landing, 2513 s on a clean clone). The fault
        drain_wire_picofarads reran model_agreement's 30 conversions at every corner, model_agreement

@@ -392,7 +392,9 @@ into 0.5 ns breakpoints the routed view counted PRECHARGE as 64 clocks (a run st
 86.5 us, commit 3e53a7b). With 1 ns breakpoints the whole read on the routed view returned code
 82 with a PRECHARGE of 64 clocks, exactly as through d_cosim (tb/routed_read.py with 1 ns steps
 on the tree of commit 2cfa709, 44 s for the d_cosim read and 6373 s for the routed controller,
-single-threaded). make routed-read resolves the edges that way since commit a538ca1.
+single-threaded). make routed-read resolves the edges that way since commit a538ca1. After the
+flow stopped using dlygate4sd3_1, the routed controller of commit d69d3f8 read code 82 with a
+PRECHARGE of 64 clocks again, equal to d_cosim (45 s and 5203 s, single-threaded).
 
 ## Model
 
