@@ -418,10 +418,14 @@ def check_netlists(values):
         raise DatasheetError(f"signoff/daesense.toml draws {', '.join(sorted(drawn)) or 'nothing'}, where the "
                              f"datasheet describes {', '.join(sorted(DRAWN))} as drawn")
     for value in values:
-        if value.row.startswith(("peak_", "code_error", "conversion_", "supply_current", "power_down", "gain_ratio",
-                                 "clamp_phase")) and value.netlist != "configured":
+        if not value.row.startswith(("peak_", "code_error", "conversion_", "supply_current", "power_down",
+                                     "gain_ratio", "clamp_phase")):
+            continue
+        # power_down runs the controller as the kit's cells, which signoff counts as schematic
+        expected = "schematic" if value.row == "power_down_current" else "configured"
+        if value.netlist != expected:
             raise DatasheetError(f"values.csv: {value.row} ran on '{value.netlist}', where the datasheet "
-                                 "describes every block as extracted")
+                                 f"expects '{expected}', every block extracted")
 
 
 def characteristic_lines(entries, values, run):

@@ -226,6 +226,9 @@ def test_a_transistor_row_off_its_netlist_fails():
     moved = [replace(value, netlist="schematic") if value.row == "clamp_phase_margin" else value for value in values]
     with pytest.raises(sweep.DatasheetError, match="clamp_phase_margin"):
         sweep.check_netlists(moved)
+    moved = [replace(value, netlist="configured") if value.row == "power_down_current" else value for value in values]
+    with pytest.raises(sweep.DatasheetError, match="power_down_current"):
+        sweep.check_netlists(moved)
 
 
 # Sweep files
