@@ -243,7 +243,7 @@ and from a review of the column plan by a third, with the specification and the 
      - gain_ratio_a and gain_ratio_b (``make mismatch``, 30 fixed seeds at tt, extracted mirror):
        range A 2.58% before (commit 633eec5) and 2.16% after (commit 20ff450), range B 1.56% and
        1.48%. ng to rb and rb_b 1.52 fF before and 0.37 fF after, and ng to all switch controls
-       0.42 fF in the extracted macro.
+       0.42 fF in the extracted macro (``signoff extract`` on commit 2584831).
    * - 28
      - After reset, or for cells that a single read did not convert, RADDR shows code 0 with OVER
        and ERR clear, exactly an open cell's result, and a dropped START leaves old data behind a

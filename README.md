@@ -86,7 +86,8 @@ track. The controls drop from the channel straight onto the column, the clamp, t
 precharge switch, int_low reaches the integrator from below, the comparator's pd and pd_b come
 round by the east edge, and no strap of the macro passes over the mirror. Static lines cross INT
 at five points, VP, VT and the comparator's bias on metal2, the VSS trunk and the comparator's VSS
-strap on metal3. In the extracted macro INT couples 2.5 fF to all switch controls together, most
+strap on metal3. In the extracted macro (`signoff extract signoff/daesense_core.toml daesense_core`
+on commit 2584831) INT couples 2.5 fF to all switch controls together, most
 of it inside the mirror's and the integrator's own switches (rev_int 0.53 fF, int_low 0.39 fF),
 and ng couples 0.42 fF (rb_b 0.27 fF, rb 0.10 fF).
 
