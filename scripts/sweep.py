@@ -626,7 +626,7 @@ def read_convert():
     if not log.is_file():
         raise DatasheetError(f"{shown(log)} is missing; run make sweep")
     check_schematic(log)
-    names = ["code", "ideal", "error_pct", "peak_cell_v", "supply_ua", "conversion_us", "over", "err"]
+    names = ["code", "ideal", "error_pct", "peak_cell_v", "conversion_us", "over", "err"]
     figures = read_figures(found[0] / "post.log", names)
     try:
         vectors = read_raw(found[0] / "convert.raw")
@@ -643,7 +643,6 @@ def conversion_lines(figures):
             f"| Conversion time, START edge to DONE | {figures['conversion_us']:.1f} | us |",
             f"| Code (ideal) | {figures['code']:.0f} ({figures['ideal']:.2f}) | |",
             f"| Code error beyond 1 LSB | {figures['error_pct']:.2f} | % of reading |",
-            f"| Mean supply current, START to DONE | {figures['supply_ua']:.2f} | uA |",
             f"| Peak cell voltage, START to DONE | {figures['peak_cell_v'] * 1e3:.1f} | mV |",
             f"| OVER, ERR | {figures['over']:.0f}, {figures['err']:.0f} | |"]
 
@@ -803,18 +802,27 @@ def replace_blocks(text, blocks):
     return text
 
 
-def area_block():
+def whole_blocks():
+    """The characteristics, power and area tables, from the last whole runs alone."""
+    whole_run = "signoff run signoff/daesense.toml"
+    values = read_values(WHOLE_RUN, whole_run)
+    check_netlists(values)
+    whole = (f"Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `{whole_run}` "
+             f"({stamp(WHOLE_RUN)}). Min and max are taken over the corners tt, ss and ff, typ is tt.")
     areas = read_areas(CORE_REPORT)
-    return "\n".join([f"Written by scripts/sweep.py from build/signoff/daesense_core/report.json of "
-                      f"`signoff run signoff/daesense_core.toml` ({stamp(CORE_REPORT)}). Source: drawn layout.", ""]
-                     + area_lines(areas))
+    text = {
+        "characteristics": [whole, ""] + characteristics_table(CHARACTERISTICS, values, whole_run),
+        "power": [whole, ""] + characteristics_table(POWER, values, whole_run),
+        "area": [f"Written by scripts/sweep.py from build/signoff/daesense_core/report.json of "
+                 f"`signoff run signoff/daesense_core.toml` ({stamp(CORE_REPORT)}). Source: drawn layout.", ""]
+        + area_lines(areas),
+    }
+    return {name: "\n".join(lines) for name, lines in text.items()}
 
 
 def blocks():
     """Every generated table of the datasheet, and the plots' data, or an error before any is written."""
-    whole_run = "signoff run signoff/daesense.toml"
-    values = read_values(WHOLE_RUN, whole_run)
-    check_netlists(values)
+    whole = whole_blocks()
     sweeps, silicon, figures = read_sweeps()
     points, worst = read_agreement()
     convert_figures, vectors = read_convert()
@@ -825,13 +833,9 @@ def blocks():
         return (f"Written by scripts/sweep.py from `{record['command']}` of commit {record['commit']}, "
                 f"finished {record['finished']}. Source: {source}.")
 
-    whole = (f"Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `{whole_run}` "
-             f"({stamp(WHOLE_RUN)}). Min and max are taken over the corners tt, ss and ff, typ is tt.")
     silicon_lines, highest = silicon_table(silicon)
     text = {
         "conversion": [made_by("convert", WHOLE), ""] + conversion_lines(convert_figures),
-        "characteristics": [whole, ""] + characteristics_table(CHARACTERISTICS, values, whole_run),
-        "power": [whole, ""] + characteristics_table(POWER, values, whole_run),
         "model": [made_by("model_sweep", "model, with its parameters from block simulations of the "
                           "extracted blocks"), ""]
         + corner_table(SWEEP_FIGURES, figures, "Model figure") + [""]
@@ -844,14 +848,14 @@ def blocks():
                             "corners, which ngspice drops"), ""] + silicon_lines,
     }
     text = {name: "\n".join(lines) for name, lines in text.items()}
-    text["area"] = area_block()
+    text.update(whole)
     return text, sweeps, points, vectors, highest
 
 
-def write_area():
-    """The area table alone, from the drawn blocks' last run, for a layout change between sweeps."""
-    DOCUMENT.write_text(replace_blocks(DOCUMENT.read_text(), {"area": area_block()}))
-    print(f"wrote the area table of {shown(DOCUMENT)}")
+def write_whole():
+    """The tables of the last whole runs alone, for a sign-off run between sweeps."""
+    DOCUMENT.write_text(replace_blocks(DOCUMENT.read_text(), whole_blocks()))
+    print(f"wrote the characteristics, power and area tables of {shown(DOCUMENT)}")
 
 
 def write_document():
@@ -883,14 +887,15 @@ def write_document():
 def main(argv):
     parser = argparse.ArgumentParser(prog="scripts/sweep.py")
     parser.add_argument("--doc", action="store_true", help="write the datasheet from the last runs, simulating nothing")
-    parser.add_argument("--area", action="store_true", help="write the area table alone from the drawn blocks' last run")
+    parser.add_argument("--whole", action="store_true",
+                        help="write the characteristics, power and area tables alone from the last whole runs")
     parser.add_argument("runs", nargs="*", help=f"runs to make: {', '.join(RUNS)} (default: all)")
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.runs if name not in RUNS]
     if unknown:
         raise DatasheetError(f"no run {', '.join(unknown)}; the runs are {', '.join(RUNS)}")
-    if arguments.area:
-        write_area()
+    if arguments.whole:
+        write_whole()
         return 0
     started = time.monotonic()
     if not arguments.doc:

@@ -329,3 +329,27 @@ def test_area_lines_sum_the_blocks_alone():
     assert "| blocks together | 2100 |" in lines
     assert "| the macro, daesense_core, blocks and straps | 60000 |" in lines
     assert not any(line.startswith("| core ") for line in lines)
+
+
+def test_whole_tables_alone(tmp_path, monkeypatch):
+    document = tmp_path / "datasheet.md"
+    text = sweep.DOCUMENT.read_text()
+    document.write_text(text)
+    report = tmp_path / "report.json"
+    areas = ", ".join(f'"{cell}.area_um2": 100' for cell in sorted(sweep.DRAWN))
+    report.write_text(f'{{"figures": {{{areas}}}}}')
+    monkeypatch.setattr(sweep, "DOCUMENT", document)
+    monkeypatch.setattr(sweep, "CORE_REPORT", report)
+
+    monkeypatch.setattr(sweep, "WHOLE_RUN", tmp_path / "values.csv")
+    with pytest.raises(sweep.DatasheetError, match="values.csv is missing"):
+        sweep.write_whole()
+    assert document.read_text() == text
+
+    monkeypatch.setattr(sweep, "WHOLE_RUN", CASES / "values.csv")
+    sweep.write_whole()
+    written = document.read_text()
+    assert "| Supply current in power-down | ff (1.98 V, 70 C) | - | - | 0.338 | nA | at most 100 |" in written
+    assert "| the macro, daesense_core, blocks and straps | 100 |" in written
+    begin, end = sweep.marker("model")
+    assert written.split(begin)[1].split(end)[0] == text.split(begin)[1].split(end)[0]

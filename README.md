@@ -276,7 +276,7 @@ than four resistances stops with a message that names the allowed values.
 | CELL[1:0] | in | synchronous to CLK; taken with START: the cell that a single read converts |
 | RADDR[1:0] | in | at any time: the result register shown on CODE, OVER and ERR |
 | CODE[7:0], OVER, ERR | out | the result register that RADDR selects: code, over-range, park error |
-| DONE | out | high whenever no read runs (after reset too); cleared by the edge that takes START |
+| DONE | out | high while PD is low and no read runs (after reset too); cleared by the edge that takes START |
 
 ## Column
 
@@ -290,13 +290,13 @@ cell is approached from below.
 START is taken only while DONE is high, so a host that raises START with DONE low knows that it was
 ignored. The edge that takes START marks every register that the read will write as unconverted,
 and so does a reset or a power-down for all four. An unconverted register reads OVER and ERR both
-set with CODE 0, a pair that no conversion returns (ERR gives code 0 alone, OVER gives 255
-alone), so a register that was never written, or whose read was cut off, is never taken for an
-open cell.
+set with CODE 0, a pair that no conversion returns, so a register that was never written, or
+whose read was cut off, is never taken for an open cell. ERR comes with code 0 alone. OVER comes
+with 255 only when DEINT ran out, and a reading that rounds to 255 returns 255 with OVER low.
 
 | Register state | CODE | OVER | ERR |
 |---|---|---|---|
-| converted, in range | 0 to 254 | 0 | 0 |
+| converted, in range | 0 to 255 | 0 | 0 |
 | converted, over range | 255 | 1 | 0 |
 | converted, park error | 0 | 0 | 1 |
 | unconverted (after reset, power-down, or START until its conversion ends) | 0 | 1 | 1 |
@@ -369,7 +369,8 @@ In power-down IBIAS is opened at the front end, the controller's rail is switche
 pfet_01v8_hvt header, and the drivers force every bitline, x, the clamp gate and INT to VSS with every load
 switch open. PD resets the controller at once. Two flip-flops on the always-on supply
 (rtl/daesense_reset_sync.sv) release that reset two CLK edges after PD and RST_N are both
-inactive, so the controller's rail is back before its state machine runs.
+inactive, so the controller's rail is back before its state machine runs. CODE, OVER, ERR and
+DONE sit on that rail and are not valid while PD is high (the datasheet's "Using the front end").
 
 In the power_down bench the controller is the routed netlist of kit cells that the flow writes,
 clock tree and buffers included. The two release flip-flops and the cells that feed them (input

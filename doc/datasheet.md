@@ -44,7 +44,7 @@ the reference's simulated value at the same corner.
 | CELL[1:0] | in | 0 to VDD | synchronous to CLK, taken with START: the cell of a single read |
 | RADDR[1:0] | in | 0 to VDD | any time: the result register shown on CODE, OVER and ERR |
 | CODE[7:0] | out | 0 to VDD | code of the register that RADDR selects |
-| DONE | out | 0 to VDD | high whenever no read runs |
+| DONE | out | 0 to VDD | high while PD is low and no read runs |
 | OVER | out | 0 to VDD | over range, CODE is 255 (with ERR: unconverted) |
 | ERR | out | 0 to VDD | the integrator did not park, CODE is 0 (with OVER: unconverted) |
 
@@ -71,7 +71,10 @@ cancel between them.
 The count is rounded to the nearest clock by a second sample on the falling edge. The fixed
 phases take 176 clocks, PARK about as many clocks as INT needs to fall from VP to the trip, and
 DEINT one clock per code step. An over-range read is the longest, because DEINT then runs its
-full 255 clocks. A typical read at 1 MHz, from one whole conversion:
+full 255 clocks. The table and the plot below show a typical read at 1 MHz from one whole
+conversion. Both predate the drawn macro, because they come from a run of the drawn blocks joined
+by a netlist with the bias and drivers as schematic, and they have not been made again on the
+macro.
 
 <!-- sweep conversion begin: written by scripts/sweep.py -->
 
@@ -154,6 +157,10 @@ larger share of a small reading. The sawtooth on them comes from the integer cod
 error moves between 0 and half a code as the ideal code passes from one integer to the next) and
 grows there for the same reason.
 
+The plots above and the model and agreement tables below also predate the macro. The model's
+parameters come from block simulations of the blocks' own extractions, and the transistor points
+from conversions of those blocks joined by a netlist, in the runs that each table names.
+
 <!-- sweep model begin: written by scripts/sweep.py -->
 
 Written by scripts/sweep.py from `signoff sim benches/sweep.toml model_sweep --corner tt,ss,ff -j 1 --out build/sweep/model_sweep` of commit 9290308, finished 2026-12-25 03:21. Source: model, with its parameters from block simulations of the extracted core with schematic bias and drivers.
@@ -221,6 +228,7 @@ about -2.6e-3/K at the high sheet corner, and the code follows Rref. The model g
 the low end of each range, where they are highest, with Rref from that law at 0, 27 and 70 C and
 the low, typical and high sheet corners. The other parameters stay those of each sign-off
 corner. The highest code must stay below 255, so that the top of a range never reads OVER.
+This table comes from the same model run as the model table, from before the macro.
 
 <!-- sweep silicon begin: written by scripts/sweep.py -->
 
@@ -251,7 +259,8 @@ path's spectrum is weighted by the 64-clock integrate window and the reference p
 de-integrate window as long as the code. The comparator decides twice (the ends of PARK and
 DEINT), each with its input-referred noise over its own bandwidth. res_xhigh_po and the cell model
 are silent in .noise, so their 4kT/R is added by hand. The windows are taken as uncorrelated,
-which counts in full the low-frequency noise that the ratio in fact cancels.
+which counts in full the low-frequency noise that the ratio in fact cancels. The table below
+comes from the model run of the model table, from before the macro.
 
 <!-- sweep noise begin: written by scripts/sweep.py -->
 
@@ -332,7 +341,7 @@ next START that writes that register, and RADDR may change at any time.
 
 | DONE | OVER | ERR | Meaning of the register that RADDR selects |
 |---|---|---|---|
-| 0 | - | - | a read is running, or PD is high |
+| 0 | - | - | a read is running |
 | 1 | 0 | 0 | CODE is the reading |
 | 1 | 1 | 0 | CODE is 255, the cell is below the range (read it in range A, or it is shorted) |
 | 1 | 0 | 1 | CODE is 0, INT did not park (CMP was low when PARK started, or PARK did not trip in 64 clocks) |
@@ -340,8 +349,14 @@ next START that writes that register, and RADDR may change at any time.
 
 Reset and power-down mark all four registers unconverted. A read marks only the registers that
 it will write, so after a single read of cell 2 the other three still hold whatever they held
-before. DONE comes from the controller's switched rail, so it is low for as long as PD is high
-and rises once the controller's reset is released after PD falls.
+before.
+
+CODE, OVER, ERR and DONE are not valid while PD is high. They come from the controller's switched
+rail, and the header only cuts that rail off. Once the rail has been up, it keeps its charge and
+falls by leakage alone, so the outputs pass slowly through mid-rail. PD resets the controller at once,
+which sets DONE, so DONE is low in power-down only when PD has been high since power-up. Once PD
+has fallen and the controller's reset has been released, DONE is high and every register reads
+unconverted.
 
 **A scan.** With SCAN high, the edge that takes START converts cells 0, 1, 2 and 3 in turn in one
 range, each from PRECHARGE, and DONE rises once the fourth register is written. An over-range or
@@ -395,6 +410,7 @@ RST_N resets the controller alone and leaves the analog blocks biased.
 It then writes every table between the sweep markers and the plots conversion.png, transfer.png
 and code_error.png. The characteristics, power and area tables come from the last whole runs,
 `signoff run signoff/daesense.toml` and `signoff run signoff/daesense_core.toml`, which
-`make sweep` does not start. After a new whole run, `python3 scripts/sweep.py --doc` writes the
-tables and plots again from the runs in build/ without simulating. The script stops, and writes
-nothing, when a run or a figure that it needs is missing or unreadable.
+`make sweep` does not start. After a new whole run, `python3 scripts/sweep.py --whole` writes
+those three tables alone, and `python3 scripts/sweep.py --doc` writes every table and plot again
+from the runs in build/ without simulating. The script stops, and writes nothing, when a run or a
+figure that it needs is missing or unreadable.
