@@ -163,7 +163,7 @@ benches that join the extracted blocks with estimated wire loads (`model_fixture
 
 <!-- results begin: written by scripts/results_table.py -->
 
-Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.toml in the clean-clone CI run of commit d69d3f8 (bash .ci/run, empty HOME, CI=true, 1667 s on 7 of the 8 cores) on 2026-12-25; every bench of the whole front end on the extracted macro, block benches on their blocks' extraction, the controller as RTL in d_cosim except in the power-down bench, where it is the routed kit cells.
+Run: signoff run signoff/daesense.toml and signoff run signoff/daesense_core.toml in the clean-clone CI run of commit e633b00 (bash .ci/run, empty HOME, CI=true, 2682 s on 8 cores) on 2026-12-25; every bench of the whole front end on the extracted macro, block benches on their blocks' extraction, the controller as RTL in d_cosim except in the power-down bench, where it is the routed kit cells.
 
 | Row | Limit | Figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -481,7 +481,9 @@ The clean-clone CI run of commit d69d3f8 (`bash .ci/run`, empty HOME, `CI=true`,
 cores, because a single-threaded routed read held the eighth. Install, `make build` (with the
 controller's stock flow), `make layout` and `make test` (311 tests) took about 4 minutes,
 `signoff run signoff/daesense.toml` 1298 s for its rows and 102 s for its two planted faults, and
-`signoff run signoff/daesense_core.toml` 41 s.
+`signoff run signoff/daesense_core.toml` 41 s. The clean-clone CI run of commit e633b00, on the same
+circuits and benches, took 2682 s on 8 cores with every run slower, which misses the aim
+(`ci_time` in signoff/pending).
 
 The drawn macro cost the rows little. Its extraction takes about 30 s once a run, a conversion
 on it took 71 s at tt as on the blocks joined by a netlist, and the clamp loop and settle benches

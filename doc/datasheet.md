@@ -85,7 +85,6 @@ Written by scripts/sweep.py from `signoff sim benches/sweep.toml convert --corne
 | Conversion time, START edge to DONE | 294.0 | us |
 | Code (ideal) | 82 (81.69) | |
 | Code error beyond 1 LSB | -0.84 | % of reading |
-| Mean supply current, START to DONE | 2.98 | uA |
 | Peak cell voltage, START to DONE | 53.7 | mV |
 | OVER, ERR | 0, 0 | |
 
@@ -100,40 +99,40 @@ PRECHARGE and PARK, and sits at 50 mV only while the cell is on the clamp.
 ## Electrical characteristics
 
 Each figure below comes from the last whole sign-off run of the front end, the clean-clone CI run of
-commit 2cfa709. The transistor rows
-simulate the seven drawn blocks (ota, clamp, column, mirror, integrator, comparator and reference) from
-their extracted layouts, with the bias and the drivers as schematic transistors and the
-controller as RTL in d_cosim. The power-down row has the controller as the routed kit cells that
-the stock flow writes, behind its header, instead. The Source column says which applies, and "model" marks a figure of the Python
+commit e633b00, whose rows the README's Results list. The transistor rows simulate the extraction
+of the drawn macro, daesense_core, with the controller as RTL in d_cosim (extracted front end).
+The power-down row has the controller as the routed kit cells that the stock flow writes, behind
+its header, instead. The mismatch rows simulate the mirror's own extraction and the phase margin
+rows the clamp loop on the macro's extraction (extracted). "model" marks a figure of the Python
 model.
 
 <!-- sweep characteristics begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `signoff run signoff/daesense.toml` (2026-12-25 03:11). Min and max are taken over the corners tt, ss and ff, typ is tt.
+Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `signoff run signoff/daesense.toml` (2026-12-25 15:52). Min and max are taken over the corners tt, ss and ff, typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Code error beyond 1 LSB | range A, 20 kOhm | -0.521 | -0.506 | -0.331 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range A, 63 kOhm | -1.55 | -1.55 | -1.32 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range A, 200 kOhm | -4.2 | -4.18 | -4.18 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range B, 200 kOhm | -0.521 | -0.0151 | -0.0151 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range B, 630 kOhm | -1.55 | -1.55 | -1.32 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range B, 2 MOhm | -4.2 | -4.18 | -4.18 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range A, 47 kOhm, tt (1.8 V, 27 C) | - | -0.844 | - | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range B, 1.2 MOhm | -3.11 | -3.11 | -2.14 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | 150 kOhm, read in range A directly after an over-range read in range B | -3.46 | -2.33 | -1.46 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Code error beyond 1 LSB | range A, 47 kOhm, after 2 us of power-down in INTEGRATE | -0.987 | -0.844 | -0.827 | % of reading | at most 3 | extracted core, schematic bias and drivers |
-| Path gain error, mismatch | range A, 3 sigma of 30 samples, tt (1.8 V, 27 C) | -2.53 | - | 2.62 | % | -4 to 4 | extracted |
-| Path gain error, mismatch | range B, 3 sigma of 30 samples, tt (1.8 V, 27 C) | -1.48 | - | 1.63 | % | -4 to 4 | extracted |
-| Peak cell voltage, START to DONE | range A, 20 kOhm, 63 kOhm and 200 kOhm | 52.3 | 53.8 | 55 | mV | at most 120 | extracted core, schematic bias and drivers |
-| Peak cell voltage, START to DONE | range B, 200 kOhm, 630 kOhm and 2 MOhm | 52.6 | 53.9 | 55.1 | mV | at most 120 | extracted core, schematic bias and drivers |
-| Peak cell voltage, power-down to DONE | range A, 20 kOhm, 63 kOhm and 200 kOhm | 52.3 | 53.8 | 55 | mV | at most 120 | extracted core, schematic bias and drivers |
-| Peak cell voltage, power-down to DONE | range B, 200 kOhm, 630 kOhm and 2 MOhm | 52.6 | 53.9 | 55.1 | mV | at most 120 | extracted core, schematic bias and drivers |
-| Peak cell voltage, supply ramp to DONE | range B, 2 MOhm, 1.98 V, 10 us supply ramp | 54.7 | 54.9 | 55.1 | mV | at most 120 | extracted core, schematic bias and drivers |
-| Clamp loop phase margin | 20 kOhm cell load | 88.8 | 88.9 | 88.9 | deg | at least 55 | extracted |
-| Clamp loop phase margin | 2 MOhm cell load | 65.5 | 66.2 | 67 | deg | at least 55 | extracted |
-| Code noise sigma, estimate from .noise | range B, 2 MOhm | 0.124 | 0.145 | 0.186 | LSB | at most 0.5 | model |
-| Model against transistors, worst code difference | five resistances a range | 0 | 1 | 1 | LSB | at most 2 | model against extracted core, schematic bias and drivers |
+| Code error beyond 1 LSB | range A, 20 kOhm | -0.521 | -0.506 | -0.331 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range A, 63 kOhm | -1.55 | -1.55 | -1.32 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range A, 200 kOhm | -4.2 | -4.18 | -4.18 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range B, 200 kOhm | -0.521 | -0.506 | -0.122 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range B, 630 kOhm | -1.55 | -1.55 | -1.32 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range B, 2 MOhm | -4.2 | -4.18 | -4.18 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range A, 47 kOhm, tt (1.8 V, 27 C) | - | -0.844 | - | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range B, 1.2 MOhm | -3.11 | -3.11 | -2.14 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | 150 kOhm, read in range A directly after an over-range read in range B | -3.46 | -2.33 | -1.46 | % of reading | at most 3 | extracted front end |
+| Code error beyond 1 LSB | range A, 47 kOhm, after 2 us of power-down in INTEGRATE | -0.987 | -0.844 | -0.613 | % of reading | at most 3 | extracted front end |
+| Path gain error, mismatch | range A, 3 sigma of 30 samples, tt (1.8 V, 27 C) | -2.05 | - | 2.27 | % | -4 to 4 | extracted |
+| Path gain error, mismatch | range B, 3 sigma of 30 samples, tt (1.8 V, 27 C) | -1.55 | - | 1.42 | % | -4 to 4 | extracted |
+| Peak cell voltage, START to DONE | range A, 20 kOhm, 63 kOhm and 200 kOhm | 52.4 | 54.4 | 55.8 | mV | at most 120 | extracted front end |
+| Peak cell voltage, START to DONE | range B, 200 kOhm, 630 kOhm and 2 MOhm | 53 | 54.6 | 55.9 | mV | at most 120 | extracted front end |
+| Peak cell voltage, power-down to DONE | range A, 20 kOhm, 63 kOhm and 200 kOhm | 52.4 | 54.4 | 55.8 | mV | at most 120 | extracted front end |
+| Peak cell voltage, power-down to DONE | range B, 200 kOhm, 630 kOhm and 2 MOhm | 53 | 54.6 | 55.9 | mV | at most 120 | extracted front end |
+| Peak cell voltage, supply ramp to DONE | range B, 2 MOhm, 1.98 V, 10 us supply ramp | 55.7 | 55.8 | 55.9 | mV | at most 120 | extracted front end |
+| Clamp loop phase margin | 20 kOhm cell load | 88.8 | 88.9 | 89 | deg | at least 55 | extracted |
+| Clamp loop phase margin | 2 MOhm cell load | 65.9 | 67.1 | 68.4 | deg | at least 55 | extracted |
+| Code noise sigma, estimate from .noise | range B, 2 MOhm | 0.0967 | 0.138 | 0.173 | LSB | at most 0.5 | model |
+| Model against transistors, worst code difference | five resistances a range | 0 | 1 | 1 | LSB | at most 2 | model against extracted front end |
 
 <!-- sweep characteristics end -->
 
@@ -286,12 +285,12 @@ header, and the drivers hold BL, the clamp's force node, the clamp gate and INT 
 
 <!-- sweep power begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `signoff run signoff/daesense.toml` (2026-12-25 03:11). Min and max are taken over the corners tt, ss and ff, typ is tt.
+Written by scripts/sweep.py from build/signoff/daesense/spec/values.csv of `signoff run signoff/daesense.toml` (2026-12-25 15:52). Min and max are taken over the corners tt, ss and ff, typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Mean supply current over a conversion | range A, 20 kOhm, tt (1.8 V, 27 C) | - | 3.3 | - | uA | at most 12 | extracted core, schematic bias and drivers |
-| Supply current in power-down | ff (1.98 V, 70 C) | - | - | 1.75 | nA | at most 100 | extracted core, schematic bias and drivers, controller as routed kit cells |
+| Mean supply current over a conversion | range A, 20 kOhm, tt (1.8 V, 27 C) | - | 3.72 | - | uA | at most 12 | extracted front end |
+| Supply current in power-down | ff (1.98 V, 70 C) | - | - | 1.71 | nA | at most 100 | extracted front end, controller as routed kit cells |
 
 <!-- sweep power end -->
 
@@ -304,7 +303,7 @@ placed and routed by the kit's stock flow as a block of its own.
 
 <!-- sweep area begin: written by scripts/sweep.py -->
 
-Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `signoff run signoff/daesense_core.toml` (2026-12-25 07:14). Source: drawn layout.
+Written by scripts/sweep.py from build/signoff/daesense_core/report.json of `signoff run signoff/daesense_core.toml` (2026-12-25 15:56). Source: drawn layout.
 
 | Cell | Area (um2) |
 |---|---|
